@@ -1,0 +1,48 @@
+# Bhilo build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KITRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := pll_vco
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv netlists layouts test clean
+
+all: venv netlists layouts
+
+# virtual environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+# schematic netlists
+# xschem needs a .xschem folder in HOME, so each run gets a temporary HOME
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem
+	home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
+	HOME=$$home XSCHEM_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(KITRC) \
+	  --tcl 'set undo_type memory; set top_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< ; status=$$?; rm -rf $$home; exit $$status
+	@test -s $@
+
+# layouts
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: build/xschem/%.spice $(VENV)/.done $(wildcard bhilo/*.py bhilo/cells/*.py)
+	@mkdir -p build/gds
+	$(PY) -m bhilo.build $* $< $@
+
+test: venv netlists
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

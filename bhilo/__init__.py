@@ -1,0 +1,1 @@
+"""Compact SKY130 layout primitives and the blocks of the PLL tile."""

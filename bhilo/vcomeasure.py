@@ -1,0 +1,204 @@
+"""VCO bench measurement"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# CLK must swing this share of VDD before a frequency is read from it
+SWING_MIN = 0.8
+
+# hysteresis thresholds of a counted rising edge, as shares of VDD
+EDGE_LOW = 0.2
+EDGE_HIGH = 0.8
+
+# tuning points of the vco bench, named as the deck names its files
+TUNE_POINTS = ["0", "0.1", "0.2", "0.3", "0.4", "0.45", "0.5", "0.55", "0.6",
+               "0.65", "0.7", "0.75", "0.8", "0.85", "0.9", "1.0", "top"]
+NAMED_POINTS = {
+    "f_low_mhz": "0.2",
+    "f_win_low_mhz": "0.45",
+    "f_win_high_mhz": "0.85",
+    "f_high_mhz": "1.0",
+    "f_max_mhz": "top",
+}
+
+# lock points, N times the 40 MHz reference
+LOCK_POINTS = {"n16": 640.0, "n24": 960.0}
+
+HEADER = ["time", "v(clk)", "v(vctrl)", "v(vdd)"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path):
+    """Read one wrdata record of time, CLK, VCTRL and VDD."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != HEADER:
+        raise MeasureError(f"{path}: header is not {' '.join(HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(HEADER):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, not {len(HEADER)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed value in '{line.strip()}'") from None
+    if len(rows) < 100:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def window(time, *signals, start=0.5):
+    """Keep the part of a record after the given share of its length."""
+    keep = time >= time[0] + start * (time[-1] - time[0])
+    return (time[keep],) + tuple(signal[keep] for signal in signals)
+
+
+def swing(clk, supply):
+    """Peak-to-peak CLK as a share of the supply at the end."""
+    if supply[-1] <= 0:
+        raise MeasureError("supply is not positive at the end of the record")
+    return (clk.max() - clk.min()) / supply[-1]
+
+
+def rising_edges(time, clk, supply):
+    """Times of rising edges through VDD/2 that fall below 20 % and reach 80 % of VDD."""
+    low = EDGE_LOW * supply
+    high = EDGE_HIGH * supply
+    middle = 0.5 * supply
+    edges = []
+    armed = False
+    pending = None
+    for index in range(1, len(time)):
+        value = clk[index]
+        if value < low[index]:
+            armed = True
+            pending = None
+        if armed and pending is None and clk[index - 1] < middle[index - 1] <= value:
+            # interpolate the mid-supply crossing
+            before = clk[index - 1] - middle[index - 1]
+            after = value - middle[index]
+            share = before / (before - after)
+            pending = time[index - 1] + share * (time[index] - time[index - 1])
+        if pending is not None and value >= high[index]:
+            edges.append(pending)
+            pending = None
+            armed = False
+    return edges
+
+
+def clock_frequency(time, clk, supply):
+    """CLK frequency in MHz over the second half of a record, or None unless CLK swings fully."""
+    time, clk, supply = window(time, clk, supply)
+    if swing(clk, supply) < SWING_MIN:
+        return None
+    edges = rising_edges(time, clk, supply)
+    if len(edges) < 3:
+        return None
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def lock_point(curve, target):
+    """VCTRL and Kvco (GHz/V) where a rising tuning curve first reaches the target in MHz."""
+    points = sorted((volts, mhz) for volts, mhz in curve if mhz is not None)
+    for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if f1 <= target < f2:
+            slope = (f2 - f1) / (v2 - v1)
+            return v1 + (target - f1) / slope, slope / 1000.0
+    return None
+
+
+def measure_tuning(folder):
+    """Figures of the vco bench from its records in a run folder."""
+    figures = {}
+    table = []
+    swings = []
+    curve = []
+    supply_end = None
+    for point in TUNE_POINTS:
+        time, clk, vctrl, supply = read_record(Path(folder) / f"clk_{point}")
+        share = swing(*window(time, clk, supply)[1:])
+        frequency = clock_frequency(time, clk, supply)
+        swings.append(share)
+        curve.append((float(vctrl[-1]), frequency))
+        table.append((point, float(vctrl[-1]), share, frequency))
+        supply_end = supply[-1]
+
+    for name, point in NAMED_POINTS.items():
+        frequency = curve[TUNE_POINTS.index(point)][1]
+        if frequency is not None:
+            figures[name] = frequency
+
+    figures["swing_min_pct"] = 100.0 * min(swings)
+    figures["stalled_points"] = sum(1 for _, frequency in curve if frequency is None)
+
+    for label, target in LOCK_POINTS.items():
+        found = lock_point(curve, target)
+        if found is not None:
+            figures[f"vlock_{label}_v"], figures[f"kvco_{label}_ghz_per_v"] = found
+
+    return figures, table, supply_end
+
+
+def measure_start(folder):
+    """Start-up swing of CLK in each start_* record of a run folder."""
+    records = sorted(Path(folder).glob("start_*"))
+    if not records:
+        raise MeasureError(f"{folder}: no start_* records")
+    results = []
+    for record in records:
+        time, clk, _, supply = read_record(record)
+        _, clk_end, supply_end = window(time, clk, supply, start=2.0 / 3.0)
+        results.append((record.name, 100.0 * swing(clk_end, supply_end),
+                        clock_frequency(time, clk, supply)))
+    return results
+
+
+def format_value(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("tune", "start"):
+        print("usage: python -m bhilo.vcomeasure tune|start", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        if argv[0] == "tune":
+            figures, table, supply_end = measure_tuning(folder)
+            print(f"* VDD {supply_end:.3f} V")
+            print("* VCTRL (V)  swing (%)  f (MHz)")
+            for _, volts, share, frequency in table:
+                shown = "no value" if frequency is None else f"{frequency:.1f}"
+                print(f"* {volts:8.3f}  {100 * share:8.1f}  {shown}")
+            for name, value in figures.items():
+                print(f"{name} = {format_value(value)}")
+        else:
+            for name, share, frequency in measure_start(folder):
+                shown = "no value" if frequency is None else f"{frequency:.1f} MHz"
+                print(f"* {name}: swing {share:.1f} % of VDD, {shown}")
+                print(f"start_swing_pct = {share:.4g}")
+    except MeasureError as error:
+        print(f"vcomeasure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

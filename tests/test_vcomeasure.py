@@ -1,0 +1,188 @@
+"""Tests of the VCO bench measurement"""
+
+import numpy as np
+import pytest
+
+from bhilo import vcomeasure
+from bhilo.vcomeasure import MeasureError
+
+VDD = 1.2
+
+
+def write_record(path, time, clk, vctrl=0.6, supply=VDD):
+    lines = ["time v(clk) v(vctrl) v(vdd)"]
+    for instant, value in zip(time, clk):
+        lines.append(f"{instant:.12e} {value:.9e} {vctrl:.6e} {supply:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def square(frequency, swing=1.0, stop=80e-9, step=5e-12, phase=0.0):
+    """A clock with 20 ps edges around mid-supply, swinging the given share of VDD."""
+    time = np.arange(0.0, stop, step)
+    cycle = (time * frequency + phase) % 1.0
+    edge = 20e-12 * frequency
+    shape = np.clip(np.minimum(cycle / edge, (0.5 - cycle) / edge + 1.0), 0.0, 1.0)
+    shape[cycle >= 0.5 + edge] = 0.0
+    return time, VDD / 2 + swing * VDD * (shape - 0.5)
+
+
+def tuning_folder(folder, frequencies, swings=None):
+    swings = swings or {}
+    for point, frequency in zip(vcomeasure.TUNE_POINTS, frequencies):
+        vctrl = VDD if point == "top" else float(point)
+        if frequency is None:
+            time = np.arange(0.0, 80e-9, 5e-12)
+            clk = VDD / 2 + 0.003 * np.sin(2 * np.pi * 7e9 * time)
+        else:
+            time, clk = square(frequency * 1e6, swing=swings.get(point, 1.0))
+        write_record(folder / f"clk_{point}", time, clk, vctrl=vctrl)
+    return folder
+
+
+def test_frequency_of_full_swing_clock(tmp_path):
+    print("measuring an 800 MHz clock")
+    time, clk, _, supply = vcomeasure.read_record(write_record(tmp_path / "r", *square(800e6)))
+    assert vcomeasure.clock_frequency(time, clk, supply) == pytest.approx(800.0, rel=1e-3)
+
+
+def test_swing_just_under_limit_gives_no_value(tmp_path):
+    print("a clock at 79 % of VDD gives no frequency")
+    time, clk, _, supply = vcomeasure.read_record(write_record(tmp_path / "r", *square(800e6, swing=0.79)))
+    assert vcomeasure.clock_frequency(time, clk, supply) is None
+
+
+def test_swing_just_over_limit_gives_value(tmp_path):
+    print("a clock at 81 % of VDD gives its frequency")
+    time, clk, _, supply = vcomeasure.read_record(write_record(tmp_path / "r", *square(800e6, swing=0.81)))
+    assert vcomeasure.clock_frequency(time, clk, supply) == pytest.approx(800.0, rel=1e-3)
+
+
+def test_stalled_ring_noise_gives_no_value(tmp_path):
+    print("millivolt noise around mid-supply gives no frequency")
+    rng = np.random.default_rng(1)
+    time = np.arange(0.0, 80e-9, 5e-12)
+    clk = VDD / 2 + 0.004 * rng.standard_normal(time.size)
+    record = vcomeasure.read_record(write_record(tmp_path / "r", time, clk))
+    assert vcomeasure.clock_frequency(record[0], record[1], record[3]) is None
+
+
+def test_ripple_at_mid_supply_is_not_an_edge(tmp_path):
+    print("ripple on a slow edge counts once")
+    time, clk = square(500e6)
+    ripple = 0.08 * np.sin(2 * np.pi * 20e9 * time)
+    near_middle = np.abs(clk - VDD / 2) < 0.3
+    clk = np.where(near_middle, clk + ripple, clk)
+    record = vcomeasure.read_record(write_record(tmp_path / "r", time, clk))
+    assert vcomeasure.clock_frequency(record[0], record[1], record[3]) == pytest.approx(500.0, rel=2e-3)
+
+
+def test_lock_point_interpolates_rising_curve():
+    print("lock point between two tuning points")
+    volts, kvco = vcomeasure.lock_point([(0.4, 500.0), (0.5, 700.0), (0.6, 900.0)], 640.0)
+    assert volts == pytest.approx(0.47)
+    assert kvco == pytest.approx(2.0)
+
+
+def test_lock_point_skips_points_without_value():
+    print("a stalled point is not bracketed")
+    assert vcomeasure.lock_point([(0.4, None), (0.5, 700.0), (0.6, 900.0)], 640.0) is None
+
+
+def test_lock_point_takes_segment_of_target_in_either_order():
+    print("the bracketing segment is found whatever order the points come in")
+    curve = [(0.6, 1000.0), (0.4, 600.0), (0.5, 700.0)]
+    assert vcomeasure.lock_point(curve, 640.0)[1] == pytest.approx(1.0)
+    assert vcomeasure.lock_point(list(reversed(curve)), 640.0)[1] == pytest.approx(1.0)
+    assert vcomeasure.lock_point(curve, 960.0)[1] == pytest.approx(3.0)
+
+
+def tuning_frequencies():
+    return [100 + 60 * index for index in range(len(vcomeasure.TUNE_POINTS))]
+
+
+def test_tuning_figures(tmp_path):
+    print("named figures of a running VCO")
+    frequencies = tuning_frequencies()
+    figures, _, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, frequencies))
+    for name, point in vcomeasure.NAMED_POINTS.items():
+        expected = frequencies[vcomeasure.TUNE_POINTS.index(point)]
+        assert figures[name] == pytest.approx(expected, rel=2e-3)
+    assert figures["stalled_points"] == 0
+    assert figures["swing_min_pct"] == pytest.approx(100.0, abs=1.0)
+
+
+@pytest.mark.parametrize("low_point, high_point", [("0", "top"), ("top", "0")])
+def test_least_swing_in_both_orders(tmp_path, low_point, high_point):
+    print(f"least swing at VCTRL point {low_point}")
+    swings = {low_point: 0.85, high_point: 0.95}
+    figures, _, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, tuning_frequencies(), swings))
+    assert figures["swing_min_pct"] == pytest.approx(85.0, abs=0.5)
+
+
+def test_stalled_point_prints_no_frequency(tmp_path):
+    print("a stalled ring at 0.2 V leaves f_low_mhz out")
+    frequencies = tuning_frequencies()
+    frequencies[vcomeasure.TUNE_POINTS.index("0.2")] = None
+    figures, _, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, frequencies))
+    assert "f_low_mhz" not in figures
+    assert figures["stalled_points"] == 1
+    assert figures["swing_min_pct"] < 1.0
+
+
+def test_missing_record_fails(tmp_path):
+    print("a missing tuning record is an error")
+    tuning_folder(tmp_path, tuning_frequencies())
+    (tmp_path / "clk_0.45").unlink()
+    with pytest.raises(MeasureError, match="no such record"):
+        vcomeasure.measure_tuning(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("time v(clk)\n0 0\n", "header"),
+    ("time v(clk) v(vctrl) v(vdd)\n0 0.1 0.6\n", "columns"),
+    ("time v(clk) v(vctrl) v(vdd)\n0 0.1 0.6 abc\n", "unparsed"),
+])
+def test_garbled_record_fails(tmp_path, text, message):
+    print(f"garbled record: {message}")
+    path = tmp_path / "clk_0"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        vcomeasure.read_record(path)
+
+
+def test_time_must_increase(tmp_path):
+    print("a record whose time runs back is an error")
+    time, clk = square(800e6)
+    time[500] = time[499]
+    with pytest.raises(MeasureError, match="increase"):
+        vcomeasure.read_record(write_record(tmp_path / "r", time, clk))
+
+
+def test_start_swing(tmp_path):
+    print("start-up swing of a ring that starts and one that latches")
+    time, clk = square(700e6, stop=300e-9)
+    write_record(tmp_path / "start_ramp_0.2", time, clk)
+    write_record(tmp_path / "start_ramp_1.0", time, np.full(time.size, VDD))
+    results = dict((name, share) for name, share, _ in vcomeasure.measure_start(tmp_path))
+    assert results["start_ramp_0.2"] == pytest.approx(100.0, abs=1.0)
+    assert results["start_ramp_1.0"] == pytest.approx(0.0)
+
+
+def test_main_fails_without_records(tmp_path, monkeypatch, capsys):
+    print("the post script fails in an empty run folder")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeasure.main(["tune"]) == 1
+    assert vcomeasure.main(["start"]) == 1
+    assert vcomeasure.main(["other"]) == 2
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    print("the post script prints name = number lines")
+    tuning_folder(tmp_path, tuning_frequencies())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeasure.main(["tune"]) == 0
+    output = capsys.readouterr().out
+    assert "f_low_mhz = " in output
+    assert "kvco_n16_ghz_per_v = " in output
