@@ -1,0 +1,79 @@
+Design review
+=============
+
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. A finding whose part is not built yet names the step of the order of work (in the architecture document, section "Order of work") that adds its cover, and its rule stands on the open list ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - With VCTRL at 0 V the pump's replica amplifier balances the replica by turning its PMOS off. The main UP sources share that gate, so UP carries leakage only and a loop that starts at the low rail stays there.
+     - Blocks lock from the low rail
+     - The amplifier senses VCTRL through a clamp at 0.3 V, so the trim holds its 0.3 V value below that. The acquisition unit is biased from the plain mirror, not from the amplifier.
+     - Row cp_acquisition (UP at least 30 uA at 0.05 V with LOCK low), step 2. Lock rows from the low rail, step 6. A start over the 40 mismatch seeds in the corner characterisation, step 9. Not built yet.
+   * - R2
+     - Half the C2 stripes unwired. The slew charge halves and the phase margin stays near 45 degrees, so every lock case locks sooner and no lock row can catch the fault aimed at it.
+     - Blocks the release
+     - No fix without a weaker loop, which is not built. The lock-row fault entry is written as specified and stays a listed miss with this analysis. The row filter_c and a loop_pm entry catch it, and the patch opens the stripes' centre join so that no net loses its DC path.
+     - Fault entries on lvs, filter_c, loop_pm and lock_time_fast, steps 4, 6 and 7. Open list row ``release:fault:c2_half_unwired*``.
+   * - R3
+     - CI on a 2-core machine. The lock runs alone, at 126 s per simulated microsecond before extraction, take 16 to 21 minutes each, and signoff's default 30-minute run limit can fail a passing lock run.
+     - Blocks the schedule
+     - Cost per simulated microsecond is measured on the extracted VCO now (see the bench cost table) and on the extracted tile in step 6. Lock runs end 2.5 us after LOCK or at 11 us, the power, spur and jitter benches start at the lock point, and each lock bench sets its own run limit. The CI split of the lock cases is revised from the tile's measured cost before the lock rows close.
+     - Bench cost table (doc/bench_costs.rst). Open until step 6.
+   * - R4
+     - C2 sized at 5 fF/um2 at 0.4 V where the capacitor gives 4.3 to 4.7, with no stripe overhead and a loop table that mixed two values of Kvco. At 110 pF the tile reaches 40,300 um2.
+     - Blocks the area row if Kvco is 1.5 GHz/V or more
+     - One consistent sizing at Kvco 1.5 GHz/V and b = 12. Each corner's C-V curve is read at that corner's own lock points, which the VCO keeps between 0.45 and 0.85 V, and the area line comes from a drawn stripe pitch.
+     - Stretch rows vco_win_low, vco_win_high, vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report and filter_c, step 4. Row area, step 6.
+   * - R5
+     - During acquisition VCTRL sits Icp times R2 above the C2 node, so at ss_hot and 1.08 V the climb to a lock point near 0.93 V ends at the pump's compliance.
+     - Blocks lock_time_slow
+     - The acquisition unit drives the C2 node below R2, and the VCO keeps the slow N = 24 lock point at or below 0.85 V.
+     - Stretch row vco_win_high (960 MHz or more at 0.85 V at every corner), now. Row cp_acquisition at 0.85 V, step 2. lock_time_slow, step 6.
+   * - R6
+     - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
+     - Blocks lock from the top rail
+     - The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider is designed for 1.2 times the VCO's frequency at VCTRL = VDD at every corner.
+     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, step 3. lock_time_fast, step 6.
+   * - R7
+     - A lock bench that stops on LOCK or at 10 us can report lock after 8 in-band cycles at 9.8 us, and can stop while 2 ns of phase error still moves the frequency by 1 to 2 %.
+     - Minor
+     - Runs end at 11 us or 2.5 us after LOCK. Lock time is the start of 40 consecutive FB periods within 0.1 %, and no value is printed without them.
+     - Unit tests of the lock measure (a record that never locks, one that enters the band in its last cycles, one that rings through the band), step 6. Not built yet.
+   * - R8
+     - A ring-continuity check that merges diffusion, contact and metal passes a tap-diffusion gap bridged by the metal strap, which leaves the substrate untapped.
+     - Minor
+     - Each ring layer is checked as its own closed loop.
+     - Tests of the check with a diffusion-only gap and a metal-only gap, step 6. The rings are drawn as one closed loop on each layer now, and their tests check each layer on its own.
+   * - R9
+     - A later MASH 1-1-1 modulator needs moduli down to N - 3 and gives about 2.4 ns of phase error, so a 16-to-31 chain and a 2 ns lock window would limit fractional-N.
+     - Minor now
+     - The divider leaves room for the range extension, and the lock window is a parameter of the detector.
+     - None in this release.
+   * - R10
+     - At ss, N = 25 needs about 1.0 V of VCTRL, outside the range over which the pump rows hold.
+     - Minor
+     - The datasheet states N = 16 to 24 at every corner, and 25 only where measured.
+     - Corner characterisation table, step 9.
+   * - S1
+     - The lock rows read only FB. A tile whose modulus bits reach the divider in reverse order divides by 17 for N = 24, locks with FB at 25 ns and CLK at 680 MHz, and passes both lock rows. Any steady misdivision inside the tile hides in the same way.
+     - Blocks the release
+     - The lock bench takes the frequency error from CLK against N times 40 MHz over the 40 counted cycles, and prints no value unless every FB period in them holds exactly N CLK cycles.
+     - Rule of the lock bench, step 6, with a measure test of a record that divides by N + 1. It stands in the reasons of the open rows ``pll:spec:lock_time`` and ``pll:spec:lock_error``. Not built yet.
+   * - S2
+     - Every row passes with a LOCK output that never rises. A stuck counter bit or a detector window too short at one corner leaves the acquisition current on, and a microcontroller that waits for LOCK never takes CLK.
+     - Blocks the release
+     - The lock bench prints no value unless LOCK rises during the run and stays high to its end, with every FB period after the reported lock time within 0.1 %.
+     - Rule of the lock bench, step 6, with measure tests of a record whose LOCK never rises and one whose LOCK falls again. It stands in the reasons of the open lock rows. Not built yet.
+   * - S3
+     - No bench powered the VCO up. An even ring has positive common-mode feedback in each half, so with both outputs of one stage high and both of the next low it can hold itself, and a supply ramp acts on both halves alike. The benches that start with VDD on and a kick would then measure a healthy ring.
+     - Blocks the release
+     - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
+     - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), now. The tile's own power-up is part of the lock bench, step 6.
