@@ -59,3 +59,24 @@ CUT = {
     ("met3", "met4"): "via3",
     ("met4", "met5"): "via4",
 }
+
+# width, spacing and minimum area of each routing layer (um, um2)
+METAL = {
+    "li1": (0.17, 0.17, 0.0561),
+    "met1": (0.14, 0.14, 0.083),
+    "met2": (0.14, 0.14, 0.0676),
+    "met3": (0.30, 0.30, 0.24),
+    "met4": (0.30, 0.30, 0.24),
+    "met5": (1.60, 1.60, 4.0),
+}
+
+# cut size and spacing, then the enclosure by the layer below and above, each
+# as (on every side, on one pair of opposite sides)
+CUT_RULES = {
+    "licon": (0.17, 0.17, (0.04, 0.12), (0.0, 0.08)),
+    "mcon": (0.17, 0.19, (0.0, 0.0), (0.03, 0.06)),
+    "via1": (0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+    "via2": (0.20, 0.20, (0.04, 0.085), (0.065, 0.065)),
+    "via3": (0.20, 0.20, (0.06, 0.09), (0.065, 0.065)),
+    "via4": (0.80, 0.80, (0.19, 0.19), (0.31, 0.31)),
+}

@@ -1,0 +1,103 @@
+"""Block builder from a netlist"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import block as blocks
+from . import draw, magic, netlist
+
+
+def drawing_of(device):
+    # the netlist's W is the total over the fingers, the generator's w is one finger
+    if device.kind == "r":
+        return magic.Drawing(device.model, device.w, device.l, 1)
+    finger = round(device.w / device.nf, 3)
+    if abs(finger * device.nf - device.w) > 1e-6:
+        raise netlist.NetlistError(f"{device.name}: W={device.w:g} does not split into {device.nf} fingers on a 1 nm grid")
+    return magic.Drawing(device.model, finger, device.l, device.nf)
+
+
+def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=None, hints=None, log=print):
+    """Build one block from its netlist and write its GDS; return a summary."""
+    start = time.time()
+    log(f"[{cell}] reading {netlist_path}")
+    circuit = netlist.read(netlist_path, cell)
+    log(f"[{cell}] {len(circuit.devices)} devices, ports {' '.join(circuit.ports)}")
+
+    # draw each distinct device once
+    folder = Path(build_dir) / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    drawings = {name: drawing_of(device) for name, device in circuit.devices.items()}
+    log(f"[{cell}] drawing {len(set(drawings.values()))} distinct devices with magic")
+    files = magic.draw(drawings.values(), folder / "devices", kit=kit)
+
+    # read them into one layout
+    layout = draw.new_layout()
+    for path in files.values():
+        layout.read(str(path))
+    footprints = {}
+    for name, drawing in drawings.items():
+        device_cell = layout.cell(drawing.cell)
+        if device_cell is None:
+            raise blocks.BlockError(f"{files[drawing]} holds no cell {drawing.cell}")
+        footprints[name] = blocks.measure(device_cell)
+        drawn = footprints[name].width if footprints[name].kind == "res" else footprints[name].height
+        if drawn != draw.nm(drawing.w):
+            raise blocks.BlockError(f"{name}: magic drew a finger {drawn} nm wide, not {drawing.w:g} um")
+    if layout.cell(cell) is not None:
+        raise blocks.BlockError(f"block name {cell} clashes with a device cell")
+    top = layout.create_cell(cell)
+
+    # place, route and label
+    log(f"[{cell}] placing and routing")
+    builder = blocks.Builder(circuit, footprints, hints=hints if hints is not None else blocks.load_hints(cell),
+                             log=log)
+    builder.run(top, rings=rings)
+
+    # write and report
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    bbox = top.dbbox()
+    device_area = sum(fp.extent.width() * fp.extent.height() for fp in footprints.values()) * 1e-6
+    summary = {
+        "cell": cell,
+        "gds": str(out_gds),
+        "width_um": bbox.width(),
+        "height_um": bbox.height(),
+        "area_um2": bbox.width() * bbox.height(),
+        "device_area_um2": device_area,
+        "rows": [f"{row.kind}:{' '.join(d.name for d, _, _ in row.placed)}" for row in builder.rows],
+        "rings": builder.ringed,
+        "seconds": time.time() - start,
+    }
+    for row in summary["rows"]:
+        log(f"[{cell}] row {row}")
+    log(f"[{cell}] bounding box {bbox.width():.2f} x {bbox.height():.2f} um = {summary['area_um2']:.1f} um2, "
+        f"summed device area {device_area:.1f} um2 ({summary['area_um2'] / device_area:.1f} x)")
+    log(f"[{cell}] wrote {out_gds} in {summary['seconds']:.1f} s")
+    return summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bhilo.build", description="Build a block's layout from its netlist.")
+    parser.add_argument("cell")
+    parser.add_argument("netlist")
+    parser.add_argument("out_gds")
+    parser.add_argument("--build-dir", default="build")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--no-rings", action="store_true", help="leave out the deep n-well and tap rings")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cell, args.netlist, args.out_gds, args.build_dir, args.kit,
+              rings=False if args.no_rings else None)
+    except (netlist.NetlistError, magic.MagicError, blocks.BlockError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

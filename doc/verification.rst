@@ -1,0 +1,43 @@
+Verification
+============
+
+Every figure that a specification row judges comes from a plain ngspice testbench in ``bench/``, run by ``signoff`` on the extracted netlist of the block at every corner of the specification. A bench writes its waveforms into its run folder, and a measurement script in ``bhilo/`` reads them and prints ``name = value`` lines. A script prints no value where its figure can't be read, so the row fails rather than passes on a bad run.
+
+VCO benches
+-----------
+
+All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-in for the divider's first stage: two kit inverters on CLK (nfet_01v8_lvt 1/0.15 um, pfet_01v8_lvt 2/0.35 um), each driving one more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - vco
+     - VCTRL at 0 to 1.0 V in 17 points and at VDD. Each point starts from the DC operating point and is disturbed only by a 10 uA, 50 ps current pulse into ring node ``ra1`` at 1 ns. Each run lasts 80 ns.
+     - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz
+   * - vco_ramp
+     - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 300 ns, VCTRL at 0.2 and 1.0 V.
+     - ``start_swing_pct`` for each run
+   * - vco_equal
+     - VDD on, both outputs of each ring stage held equal for the operating point (alternately high and low from stage to stage) and then released, no kick, 300 ns, VCTRL at 0.2 and 1.0 V.
+     - ``start_swing_pct`` for each run
+
+Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz. The start-up swing is CLK's peak-to-peak value over the last 100 ns of the run, as a share of the supply.
+
+Kvco at a lock point is the slope of the segment of measured points that brackets 640 or 960 MHz, and the lock point is found on that segment. A segment with a point that has no value is not used.
+
+The measure is compared with a second simulation in ``tests/test_vco_bench.py``. At tt, the bench's 80 ns runs at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value.
+
+Lock bench
+----------
+
+The lock bench is built with the tile. It must hold to the following rules, because the lock rows read only what it prints.
+
+* The run sets VCTRL and the C2 node to the starting rail with initial conditions and ends 2.5 us after LOCK rises, or at 11 us.
+* Lock time is the start of the first 40 consecutive FB periods that all lie within 0.1 % of 25 ns.
+* The frequency error is taken from CLK against N times 40 MHz over those 40 reference cycles, and no value is printed unless every FB period among them holds exactly N CLK cycles. A tile that locks at the wrong modulus therefore fails.
+* No value is printed unless LOCK rises during the run and stays high to its end, with every FB period after the reported lock time within 0.1 %.
+* The measure's tests include a record that never locks, one that enters the band only in its last cycles, one that rings through the band, one that divides by N + 1, one whose LOCK never rises and one whose LOCK falls again.

@@ -1,0 +1,228 @@
+"""Block builder tests"""
+
+import klayout.db as db
+import pytest
+
+from bhilo import block, build, draw, magic, netlist
+from bhilo.layers import DRAWING, LABEL, PIN
+
+CASES = "tests/cases"
+RING3_PORTS = ["VDD", "VSS", "IBIAS", "VCTRL", "OUT"]
+
+
+def labelled_ports(path, cell):
+    """Ports whose label sits on a pin shape and on drawn metal of its layer, in the top cell."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    found = {}
+    for metal, (number, datatype) in LABEL.items():
+        labels = top.shapes(layout.layer(number, datatype))
+        pins = db.Region(top.shapes(layout.layer(*PIN[metal])))
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(*DRAWING[metal])))
+        for shape in labels.each():
+            if not shape.is_text():
+                continue
+            point = shape.text.trans.disp.to_p()
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if not (probe & pins).is_empty() and not (probe & drawn).is_empty():
+                found.setdefault(shape.text.string, set()).add(metal)
+    return found
+
+
+@pytest.fixture(scope="module")
+def ring3(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring3")
+    print("building ring3 with its rings")
+    summary = build.build("ring3", f"{CASES}/ring3.spice", folder / "ring3.gds", build_dir=folder / "build")
+    return folder, summary
+
+
+def test_ring3_gds(ring3):
+    folder, summary = ring3
+    assert (folder / "ring3.gds").stat().st_size > 0
+    assert (folder / "build" / "ring3" / "devices" / "devices.tcl").is_file()
+    assert summary["rings"] is True
+    assert summary["area_um2"] == pytest.approx(summary["width_um"] * summary["height_um"])
+    assert summary["area_um2"] > summary["device_area_um2"] > 0
+    layout = db.Layout()
+    layout.read(str(folder / "ring3.gds"))
+    assert layout.top_cell().name == "ring3"
+    assert len(list(layout.top_cell().each_inst())) == 11
+
+
+def test_ring3_ports_labelled(ring3):
+    folder, _ = ring3
+    found = labelled_ports(folder / "ring3.gds", "ring3")
+    print(f"labels found: {found}")
+    for port in RING3_PORTS:
+        assert port in found, f"port {port} has no label on metal"
+
+
+def test_ring3_signal_ports_reach_the_edge(ring3):
+    folder, _ = ring3
+    layout = db.Layout()
+    layout.read(str(folder / "ring3.gds"))
+    top = layout.top_cell()
+    bbox = top.bbox()
+    pins = [s.box for s in top.shapes(layout.layer(*PIN["met3"])).each()]
+    assert len(pins) == 3
+    for pin in pins:
+        assert pin.left == bbox.left or pin.right == bbox.right
+
+
+def test_without_rings(tmp_path):
+    print("building ring3 without rings")
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "ring3.gds", build_dir=tmp_path / "build",
+                          rings=False)
+    assert summary["rings"] is False
+    found = labelled_ports(tmp_path / "ring3.gds", "ring3")
+    assert set(RING3_PORTS) <= set(found)
+    assert found["VDD"] == {"met2"} and found["VSS"] == {"met2"}
+
+
+def test_command_line(tmp_path, capsys):
+    print("running python -m bhilo.build")
+    code = build.main(["ring3", f"{CASES}/ring3.spice", str(tmp_path / "out.gds"),
+                       "--build-dir", str(tmp_path / "build"), "--no-rings"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "bounding box" in output and "summed device area" in output
+    assert (tmp_path / "out.gds").is_file()
+
+
+def test_command_line_error(tmp_path, capsys):
+    print("a missing netlist fails the command")
+    code = build.main(["ring3", str(tmp_path / "none.spice"), str(tmp_path / "out.gds")])
+    assert code == 1
+    assert "no netlist" in capsys.readouterr().err
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_wrong_kit(tmp_path):
+    print("building for an unknown kit (nokit) must fail")
+    with pytest.raises(magic.MagicError, match="unknown kit"):
+        build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, kit="nokit")
+
+
+def test_wrong_model(tmp_path):
+    print("a netlist with a nokit model must fail")
+    source = open(f"{CASES}/ring3.spice").read().replace("sky130_fd_pr__nfet_01v8_lvt", "nokit_nfet", 1)
+    (tmp_path / "bad.spice").write_text(source)
+    with pytest.raises(netlist.NetlistError, match="not of the sky130 kit"):
+        build.build("ring3", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
+
+
+def test_missing_subcircuit(tmp_path):
+    print("a cell name missing from the netlist must fail")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
+        build.build("other", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path)
+
+
+def test_body_on_wrong_net(tmp_path):
+    print("nfet bodies on two nets must fail")
+    source = open(f"{CASES}/ring3.spice").read().replace("XMB IBIAS IBIAS VSS VSS", "XMB IBIAS IBIAS VSS OUT")
+    (tmp_path / "bad.spice").write_text(source)
+    with pytest.raises(block.BlockError, match="bodies are on several nets"):
+        build.build("ring3", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
+
+
+@pytest.mark.parametrize("hints, message", [
+    ([["XMH", "XMP1", "XMP2", "XMP3"], ["XMB", "XMN1", "XMS1", "XMN2", "XMS2", "XMN3"]], "missing \\['XMS3'\\]"),
+    ([["XMH", "XMP1", "XMP2", "XMP3"], ["XMB", "XMN1", "XMS1", "XMN2", "XMS2", "XMN3", "XMS3", "XMX"]],
+     "unknown \\['XMX'\\]"),
+    ([["XMH", "XMP1", "XMP2", "XMP3", "XMB"], ["XMN1", "XMS1", "XMN2", "XMS2", "XMN3", "XMS3"]], "mixes"),
+])
+def test_bad_hints(tmp_path, hints, message):
+    print(f"a row hint that is wrong must fail: {message}")
+    with pytest.raises(block.BlockError, match=message):
+        build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, hints=hints,
+                    rings=False)
+
+
+def test_hints_set_the_rows(tmp_path):
+    print("a row hint fixes the rows, bottom to top, and their order")
+    hints = [["XMB", "XMN1", "XMS1", "XMN2", "XMS2", "XMN3", "XMS3"], ["XMP3", "XMP2", "XMP1", "XMH"]]
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, hints=hints,
+                          rings=False)
+    assert summary["rows"] == ["n:XMB XMN1 XMS1 XMN2 XMS2 XMN3 XMS3", "p:XMP3 XMP2 XMP1 XMH"]
+    print("pfets below nfets is a legal hint too")
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path,
+                          hints=list(reversed(hints)), rings=False)
+    assert summary["rows"] == ["p:XMP3 XMP2 XMP1 XMH", "n:XMB XMN1 XMS1 XMN2 XMS2 XMN3 XMS3"]
+
+
+def pin(limit, kind):
+    return block.Pin("A", kind, 0, 0, 0, limit, "XM1")
+
+
+@pytest.mark.parametrize("limits", [(1000, 2000), (2000, 1000)])
+def test_track_limits_both_orders(limits):
+    print(f"a track obeys the tightest of its pins, pins in order {limits}")
+    gate = block.Track("A", "g", 0, [pin(limit, "g") for limit in limits])
+    assert not gate.fits(1999) and gate.fits(2000)
+    drain = block.Track("A", "sd", 0, [pin(limit, "sd") for limit in limits])
+    assert drain.fits(1000) and not drain.fits(1001)
+
+
+def test_track_minimum_length():
+    print("a track of one pin still meets met3's minimum area")
+    track = block.Track("A", "g", 0, [pin(0, "g")])
+    left, right = track.span()
+    assert (right - left) * block.TRACK >= 240000
+
+
+def test_measure_refuses_a_cell_without_diffusion():
+    print("a device cell with no diffusion must fail")
+    layout = draw.new_layout()
+    cell = layout.create_cell("empty")
+    draw.rect(cell, "met1", (0, 0, 500, 500))
+    with pytest.raises(block.BlockError, match="no diffusion"):
+        block.measure(cell)
+
+
+def test_resistors(tmp_path):
+    print("building ring3r, with one resistor on the ground rail and one between signals")
+    summary = build.build("ring3r", f"{CASES}/ring3r.spice", tmp_path / "ring3r.gds", build_dir=tmp_path)
+    found = labelled_ports(tmp_path / "ring3r.gds", "ring3r")
+    assert set(RING3_PORTS) <= set(found)
+    rows = " ".join(summary["rows"])
+    assert "XR1" in rows and "XR2" in rows
+    assert all(row.startswith("n:") for row in summary["rows"] if "XR" in row)
+
+
+def test_resistor_body_off_ground(tmp_path):
+    print("a resistor body on the supply must fail")
+    source = open(f"{CASES}/ring3r.spice").read().replace("XR1 NR VSS VSS", "XR1 NR VSS VDD")
+    (tmp_path / "bad.spice").write_text(source)
+    with pytest.raises(block.BlockError, match="resistor body"):
+        build.build("ring3r", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
+
+
+def test_vco_sized_block_in_pairs(tmp_path):
+    print("building vco5, 27 devices, which splits into interleaved row pairs")
+    summary = build.build("vco5", f"{CASES}/vco5.spice", tmp_path / "vco5.gds", build_dir=tmp_path)
+    kinds = [row[0] for row in summary["rows"]]
+    assert kinds == ["n", "p"] * (len(kinds) // 2) and len(kinds) >= 4
+    found = labelled_ports(tmp_path / "vco5.gds", "vco5")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert summary["area_um2"] < 2500
+
+
+def test_rings_required_but_missing(tmp_path, monkeypatch):
+    print("rings asked for while bhilo.rings can't be imported must fail")
+    monkeypatch.setitem(__import__("sys").modules, "bhilo.rings", None)
+    with pytest.raises(block.BlockError, match="rings.py is not there"):
+        build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, rings=True)
+    messages = []
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path,
+                          log=messages.append)
+    assert summary["rings"] is False
+    assert any("without rings" in message for message in messages)
+
+
+def test_supplies_off_the_rails(tmp_path):
+    print("building supplies, with VDD and VSS on gates, drains and the other row kind")
+    build.build("supplies", f"{CASES}/supplies.spice", tmp_path / "supplies.gds", build_dir=tmp_path)
+    found = labelled_ports(tmp_path / "supplies.gds", "supplies")
+    assert {"VDD", "VSS", "A", "Y"} <= set(found)
