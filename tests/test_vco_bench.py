@@ -51,10 +51,19 @@ def measured(output, name):
     return float(match.group(1))
 
 
+def bench_tran():
+    """The step and length of the bench's own transients."""
+    control = BENCH.read_text().split(".control", 1)[1]
+    match = re.search(r"^\s*tran\s+(\S+)\s+(\S+)\s*$", control, re.M)
+    assert match, "the vco bench has no tran line"
+    return match.group(1), match.group(2)
+
+
 def short_run(vctrl):
-    return (f"alter vctrl dc = {vctrl}\ntran 5p 80n\n"
+    step, stop = bench_tran()
+    return (f"alter vctrl dc = {vctrl}\ntran {step} {stop}\n"
             f"wrdata clk_{vctrl} v(clk) v(vctrl) v(vdd)\n"
-            f"meas tran pp_{vctrl.replace('.', 'p')} pp v(clk) from=40n to=80n\n"
+            f"meas tran pp_{vctrl.replace('.', 'p')} pp v(clk) from={float(stop.rstrip('n')) / 2:g}n to={stop}\n"
             "destroy all\n")
 
 
