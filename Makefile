@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem
 	home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
 	HOME=$$home XSCHEM_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(KITRC) \
-	  --tcl 'set undo_type memory; set top_subckt 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $< ; status=$$?; rm -rf $$home; exit $$status
 	@test -s $@
 
