@@ -31,6 +31,11 @@ VIA_INSET = 160
 BAR_HEIGHT = 290
 BAR_MIN = 400
 
+# inverter pairs: a met2 riser joins the drains and clears the gate via stack
+# on the strap by the met2 spacing
+RISER = 140
+RISER_OFFSET = 370
+
 # poly resistors sit higher and further apart than transistors, to clear
 # their implant and resistor markers from the tap strip and their neighbours
 RES_LIFT = 600
@@ -280,6 +285,71 @@ class Builder:
                 placed.append((device, fp, x))
                 x += fp.width + DIFF_GAP + fp.halo
             row.placed = placed
+        self.pairs = {}
+        for lower, upper in zip(self.rows, self.rows[1:]):
+            if lower.kind == "n" and upper.kind == "p" and not lower.mirror and upper.mirror:
+                self.align(lower, upper)
+
+    def partners(self, lower, upper):
+        """Inverter pairs of two facing rows, kept in the order of both rows."""
+        supplies = (self.ground, self.power)
+
+        def fits(fp):
+            drain = fp.columns[1] if fp.kind == "mos" and len(fp.columns) == 2 else None
+            return drain is not None and drain.left <= fp.gate.x + RISER_OFFSET <= drain.right
+
+        wanted = {}
+        for index, (device, fp, _) in enumerate(upper.placed):
+            if fits(fp) and device.nets["g"] != device.nets["d"]:
+                wanted.setdefault((device.nets["g"], device.nets["d"], fp.gate.x, fp.columns[1].center().x),
+                                  []).append(index)
+        pairs = []
+        last = -1
+        for index, (device, fp, _) in enumerate(lower.placed):
+            if not fits(fp):
+                continue
+            gate, drain = device.nets["g"], device.nets["d"]
+            if gate in supplies or drain in supplies:
+                continue
+            choices = [other for other in wanted.get((gate, drain, fp.gate.x, fp.columns[1].center().x), [])
+                       if other > last]
+            if choices:
+                last = choices[0]
+                wanted[(gate, drain, fp.gate.x, fp.columns[1].center().x)].remove(last)
+                pairs.append((index, last))
+        return pairs
+
+    def align(self, lower, upper):
+        """Place each inverter pair's nfet and pfet at the same x, pushing the rest of the rows right."""
+        pairs = self.partners(lower, upper)
+        if not pairs:
+            return
+        partner_of = dict(pairs)
+        paired_upper = set(partner_of.values())
+        rows = (lower, upper)
+        cursor = [0, 0]
+        index = [0, 0]
+        placed = ([], [])
+
+        def put(side, x):
+            device, fp, _ = rows[side].placed[index[side]]
+            if placed[side]:
+                x += fp.halo
+            placed[side].append((device, fp, x))
+            cursor[side] = x + fp.width + DIFF_GAP + fp.halo
+            index[side] += 1
+
+        while index[0] < len(lower.placed) or index[1] < len(upper.placed):
+            if index[0] < len(lower.placed) and index[0] not in partner_of:
+                put(0, cursor[0])
+            elif index[1] < len(upper.placed) and index[1] not in paired_upper:
+                put(1, cursor[1])
+            else:
+                x = max(cursor)
+                self.pairs[lower.placed[index[0]][0].name] = upper.placed[index[1]][0].name
+                put(0, x)
+                put(1, x)
+        lower.placed, upper.placed = list(placed[0]), list(placed[1])
 
     def centres(self):
         where = {}
@@ -334,17 +404,27 @@ class Builder:
 
     # pins and tracks
     def collect_pins(self):
+        paired = set(self.pairs) | set(self.pairs.values())
         for row in self.rows:
             row.base = max(fp.gate.y for _, fp, _ in row.placed)
             for device, fp, x in row.placed:
                 gate = fp.gate
                 for index, column in enumerate(fp.columns):
                     net = device.nets[column_terminal(device, index)]
+                    if device.name in paired and column_terminal(device, index) == "d":
+                        continue
                     row.pins.append(Pin(net, "sd", x + column.center().x, column.bottom, column.top,
                                         gate.y - SD_CLEARANCE, device.name))
                 top_terminal = "n" if device.kind == "r" else "g"
-                row.pins.append(Pin(device.nets[top_terminal], "g", x + gate.x, gate.y, gate.y, gate.y,
-                                    device.name))
+                if device.name in self.pairs:
+                    # the strap carries the gate and the riser the drain into the channel
+                    row.pins.append(Pin(device.nets["g"], "strap", x + gate.x, gate.y, gate.y, gate.y,
+                                        device.name))
+                    row.pins.append(Pin(device.nets["d"], "riser", x + gate.x + RISER_OFFSET, gate.y, gate.y,
+                                        gate.y, device.name))
+                elif device.name not in paired:
+                    row.pins.append(Pin(device.nets[top_terminal], "g", x + gate.x, gate.y, gate.y, gate.y,
+                                        device.name))
 
     def make_tracks(self):
         supplies = (self.ground, self.power)
@@ -353,7 +433,8 @@ class Builder:
             for pin in row.pins:
                 if pin.kind == "sd" and pin.net == row.rail:
                     continue
-                groups.setdefault((pin.net, pin.kind), []).append(pin)
+                kind = "sd" if pin.kind == "sd" else "g"
+                groups.setdefault((pin.net, kind), []).append(pin)
             for (net, kind), pins in groups.items():
                 row.tracks.append(Track(net, kind, index, pins))
         self.spines = {}
@@ -482,6 +563,29 @@ class Builder:
                     draw.rect(top, "nwell", gap)
         self.draw_spines()
         self.draw_jumpers()
+        self.draw_pairs()
+
+    def draw_pairs(self):
+        """Join each inverter pair's gates by a met1 strap and its drains by a met2 riser."""
+        where = {device.name: (row, fp, x) for row in self.rows for device, fp, x in row.placed}
+        for lower_name, upper_name in self.pairs.items():
+            lower, lower_fp, x = where[lower_name]
+            upper, upper_fp, _ = where[upper_name]
+
+            # gate strap between the two bars
+            low_bar = lower.to_global(lower_fp.bar.moved(x, 0))
+            high_bar = upper.to_global(upper_fp.bar.moved(x, 0))
+            draw.rect(self.top, "met1", db.Box(low_bar.left, low_bar.bottom, low_bar.right, high_bar.top))
+
+            # drain riser from column end to column end
+            riser_x = x + lower_fp.gate.x + RISER_OFFSET
+            ends = []
+            for row, fp in ((lower, lower_fp), (upper, upper_fp)):
+                drain = fp.columns[1]
+                end = row.to_global(db.Point(riser_x, drain.top - VIA_INSET))
+                draw.via_at(self.top, "met1", "met2", end.x, end.y, along="y")
+                ends.append(end.y)
+            draw.rect(self.top, "met2", db.Box(riser_x - RISER // 2, min(ends), riser_x + RISER // 2, max(ends)))
 
     def shape(self, row, name, shape):
         draw.rect(self.top, name, row.to_global(shape))
@@ -549,6 +653,11 @@ class Builder:
 
     def draw_stub(self, row, pin, y):
         top = self.top
+        if pin.kind in ("strap", "riser"):
+            centre = row.to_global(db.Point(pin.x, y))
+            lower = "met1" if pin.kind == "strap" else "met2"
+            draw.via_at(top, lower, "met3", centre.x, centre.y, along="y")
+            return
         if pin.kind == "sd":
             via_y = min(max(y, pin.bottom + VIA_INSET), pin.top - VIA_INSET)
             along = "y"

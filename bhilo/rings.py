@@ -2,17 +2,22 @@
 
 import klayout.db as db
 
-from bhilo.layers import DRAWING, LABEL, PIN
+from bhilo.layers import CUT_RULES, DRAWING, LABEL, PIN
 
 GRID = 5
 
-# contacts and their enclosures
-LICON = 170
-LICON_SPACE = 170
-LICON_IN_TAP = 40
-MCON = 170
-MCON_SPACE = 190
-MCON_IN_MET1 = 30
+
+def _nm(value):
+    return int(round(value * 1000))
+
+
+# contacts and their enclosures, from the kit's cut rules
+LICON = _nm(CUT_RULES["licon"][0])
+LICON_SPACE = _nm(CUT_RULES["licon"][1])
+LICON_IN_TAP = _nm(CUT_RULES["licon"][2][0])
+MCON = _nm(CUT_RULES["mcon"][0])
+MCON_SPACE = _nm(CUT_RULES["mcon"][1])
+MCON_IN_MET1 = _nm(CUT_RULES["mcon"][3][0])
 
 # smallest strap: licon with its tap enclosure on both sides (licon.5a)
 MIN_WIDTH = LICON + 2 * LICON_IN_TAP

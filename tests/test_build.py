@@ -199,8 +199,9 @@ def test_resistor_body_off_ground(tmp_path):
         build.build("ring3r", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
 
 
-def test_vco_sized_block_in_pairs(tmp_path):
-    print("building vco5, 27 devices, which splits into interleaved row pairs")
+def test_vco_sized_block_in_pairs(tmp_path, monkeypatch):
+    print("building vco5 without its row hint, 27 devices, which splits into interleaved row pairs")
+    monkeypatch.setattr(block, "load_hints", lambda cell: None)
     summary = build.build("vco5", f"{CASES}/vco5.spice", tmp_path / "vco5.gds", build_dir=tmp_path)
     kinds = [row[0] for row in summary["rows"]]
     assert kinds == ["n", "p"] * (len(kinds) // 2) and len(kinds) >= 4
@@ -226,3 +227,60 @@ def test_supplies_off_the_rails(tmp_path):
     build.build("supplies", f"{CASES}/supplies.spice", tmp_path / "supplies.gds", build_dir=tmp_path)
     found = labelled_ports(tmp_path / "supplies.gds", "supplies")
     assert {"VDD", "VSS", "A", "Y"} <= set(found)
+
+
+def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
+    print("building vco5 from bhilo/cells/vco5.py, with each ring stage an aligned pair")
+    builders = []
+    run = block.Builder.run
+
+    def keep(self, top, rings=None):
+        builders.append(self)
+        return run(self, top, rings)
+
+    monkeypatch.setattr(block.Builder, "run", keep)
+    messages = []
+    summary = build.build("vco5", f"{CASES}/vco5.spice", tmp_path / "vco5.gds", build_dir=tmp_path,
+                          log=messages.append)
+    assert [row[0] for row in summary["rows"]] == ["n", "p"]
+    assert summary["area_um2"] < 2500
+    assert any("bounding box" in message and "summed device area" in message for message in messages)
+    builder = builders[0]
+    print(f"pairs {builder.pairs}, met4 columns {sorted(builder.jumpers)}")
+    assert builder.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1"}
+    assert not {"N1", "N2", "N3", "N4", "N5"} & set(builder.jumpers)
+
+
+def footprint(columns, gate_x=465):
+    pads = [db.Box(gate_x - 155, 1205, gate_x + 155, 1435)]
+    return block.Footprint(None, db.Trans(), 930, 1000, columns, pads, db.Box(0, 0, 930, 1500), None)
+
+
+def device(name, kind, drain, gate):
+    return netlist.Device(name, "model", kind, {"d": drain, "g": gate, "s": "VSS" if kind == "n" else "VDD",
+                                                "b": "VSS" if kind == "n" else "VDD"}, 1.0, 0.35, 1)
+
+
+@pytest.mark.parametrize("gates", [("A", "A"), ("A", "B")])
+def test_pairs_need_the_same_gate(gates):
+    print(f"an nfet and pfet with gates {gates} pair only on equal nets")
+    columns = [db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)]
+    devices = {"XN": device("XN", "n", "Y", gates[0]), "XP": device("XP", "p", "Y", gates[1])}
+    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
+    builder = block.Builder(circuit, {"XN": footprint(columns), "XP": footprint(columns)},
+                            hints=[["XN"], ["XP"]], log=lambda message: None)
+    builder.assign_rows()
+    builder.order()
+    assert builder.pairs == ({"XN": "XP"} if gates[0] == gates[1] else {})
+
+
+def test_no_pair_when_the_drain_is_off_the_riser():
+    print("a drain column that the riser misses gives no pair")
+    columns = [db.Box(30, 0, 260, 1000), db.Box(1670, 0, 1900, 1000)]
+    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
+    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
+    builder = block.Builder(circuit, {"XN": footprint(columns), "XP": footprint(columns)},
+                            hints=[["XN"], ["XP"]], log=lambda message: None)
+    builder.assign_rows()
+    builder.order()
+    assert builder.pairs == {}

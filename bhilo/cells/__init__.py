@@ -1,0 +1,1 @@
+"""Placement hints of the blocks"""
