@@ -1,0 +1,34 @@
+* VCO start-up testbench, equal stage outputs
+* Both outputs of each ring stage are held equal for the operating point, alternately
+* high and low from stage to stage, and then released with no kick. Without uic the
+* .ic values also reach every piece of an RC-extracted ring node.
+
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS 20u
+Vctrl VCTRL 0 0
+XDUT VDD 0 IBIAS VCTRL CLK pll_vco
+.ic v(xdut.ra1)={vdd} v(xdut.rb1)={vdd} v(xdut.ra2)=0 v(xdut.rb2)=0 v(xdut.ra3)={vdd} v(xdut.rb3)={vdd}
+
+* divider stand-in, two inverters on CLK each driving one more
+XLN1 LD1 CLK 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
+XLP1 LD1 CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
+XLN2 LD2 CLK 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
+XLP2 LD2 CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
+XLN3 LE1 LD1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
+XLP3 LE1 LD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
+XLN4 LE2 LD2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
+XLP4 LE2 LD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* one release at each end of the tuning range
+foreach vc 0.2 1.0
+  alter vctrl dc = $vc
+  tran 20p 300n
+  wrdata start_equal_$vc v(clk) v(vctrl) v(vdd)
+  destroy all
+end
+.endc
+.end
