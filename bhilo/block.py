@@ -36,6 +36,12 @@ BAR_MIN = 400
 RISER = 140
 RISER_OFFSET = 370
 
+# an unpaired drain lifted on its own riser: the channel track must clear the
+# gate via by the met2 spacing, and that device's gate stub is narrowed to a
+# riser above its via so the two pass each other
+LIFT_CLEARANCE = 460
+NECK_MIN = 600
+
 # poly resistors sit higher and further apart than transistors, to clear
 # their implant and resistor markers from the tap strip and their neighbours
 RES_LIFT = 600
@@ -138,6 +144,7 @@ class Pin:
     top: int
     limit: int
     device: str
+    width: int = STUB
 
 
 @dataclass
@@ -291,31 +298,46 @@ class Builder:
                 self.align(lower, upper)
 
     def partners(self, lower, upper):
-        """Inverter pairs of two facing rows, kept in the order of both rows."""
+        """Inverter pairs of two facing rows, kept in the order of both rows.
+
+        The riser runs up the lower device's second column, so the upper device
+        may have other finger counts as long as that column lies under its own
+        second column and the two gate bars overlap.
+        """
         supplies = (self.ground, self.power)
 
-        def fits(fp):
-            drain = fp.columns[1] if fp.kind == "mos" and len(fp.columns) == 2 else None
-            return drain is not None and drain.left <= fp.gate.x + RISER_OFFSET <= drain.right
+        def riser(fp):
+            if fp.kind != "mos" or len(fp.columns) < 2:
+                return None
+            x = fp.gate.x + RISER_OFFSET
+            return x if fp.columns[1].left <= x <= fp.columns[1].right else None
+
+        def joins(lower_fp, upper_fp):
+            x = riser(lower_fp)
+            if upper_fp.kind != "mos" or len(upper_fp.columns) < 2:
+                return False
+            drain = upper_fp.columns[1]
+            if not drain.left <= x <= drain.right:
+                return False
+            return lower_fp.bar.left < upper_fp.bar.right and upper_fp.bar.left < lower_fp.bar.right
 
         wanted = {}
         for index, (device, fp, _) in enumerate(upper.placed):
-            if fits(fp) and device.nets["g"] != device.nets["d"]:
-                wanted.setdefault((device.nets["g"], device.nets["d"], fp.gate.x, fp.columns[1].center().x),
-                                  []).append(index)
+            if fp.kind == "mos" and device.nets["g"] != device.nets["d"]:
+                wanted.setdefault((device.nets["g"], device.nets["d"]), []).append(index)
         pairs = []
         last = -1
         for index, (device, fp, _) in enumerate(lower.placed):
-            if not fits(fp):
+            if riser(fp) is None:
                 continue
             gate, drain = device.nets["g"], device.nets["d"]
             if gate in supplies or drain in supplies:
                 continue
-            choices = [other for other in wanted.get((gate, drain, fp.gate.x, fp.columns[1].center().x), [])
-                       if other > last]
+            choices = [other for other in wanted.get((gate, drain), [])
+                       if other > last and joins(fp, upper.placed[other][1])]
             if choices:
                 last = choices[0]
-                wanted[(gate, drain, fp.gate.x, fp.columns[1].center().x)].remove(last)
+                wanted[(gate, drain)].remove(last)
                 pairs.append((index, last))
         return pairs
 
@@ -411,7 +433,8 @@ class Builder:
                 gate = fp.gate
                 for index, column in enumerate(fp.columns):
                     net = device.nets[column_terminal(device, index)]
-                    if device.name in paired and column_terminal(device, index) == "d":
+                    # the riser joins the second column of a paired device
+                    if device.name in paired and index == 1:
                         continue
                     row.pins.append(Pin(net, "sd", x + column.center().x, column.bottom, column.top,
                                         gate.y - SD_CLEARANCE, device.name))
@@ -425,6 +448,36 @@ class Builder:
                 elif device.name not in paired:
                     row.pins.append(Pin(device.nets[top_terminal], "g", x + gate.x, gate.y, gate.y, gate.y,
                                         device.name))
+
+    def lift_drains(self):
+        """Move unpaired drains onto the channel track of their net where the net has one.
+
+        A drain column that lies under the riser offset gets its own met2 riser,
+        so a ring node keeps one track per row instead of a channel track, a
+        track over the diffusion and a met4 column between them.
+        """
+        supplies = (self.ground, self.power)
+        for row in self.rows:
+            channel = {pin.net for pin in row.pins if pin.kind != "sd"}
+            where = {device.name: (device, fp, x) for device, fp, x in row.placed}
+            lifted = set()
+            for index, pin in enumerate(row.pins):
+                if pin.kind != "sd" or pin.net in supplies or pin.net not in channel:
+                    continue
+                device, fp, x = where[pin.device]
+                if fp.kind != "mos" or len(fp.columns) != 2 or device.name in self.pairs \
+                        or device.nets["g"] == pin.net:
+                    continue
+                drain = fp.columns[1]
+                riser_x = fp.gate.x + RISER_OFFSET
+                if pin.x != x + drain.center().x or not drain.left <= riser_x <= drain.right:
+                    continue
+                row.pins[index] = Pin(pin.net, "lift", x + riser_x, drain.top - VIA_INSET, drain.top,
+                                      fp.gate.y + LIFT_CLEARANCE, device.name)
+                lifted.add(device.name)
+            for pin in row.pins:
+                if pin.kind == "g" and pin.device in lifted:
+                    pin.width = RISER
 
     def make_tracks(self):
         supplies = (self.ground, self.power)
@@ -658,6 +711,13 @@ class Builder:
             lower = "met1" if pin.kind == "strap" else "met2"
             draw.via_at(top, lower, "met3", centre.x, centre.y, along="y")
             return
+        if pin.kind == "lift":
+            self.shape(row, "met2", db.Box(pin.x - RISER // 2, pin.bottom, pin.x + RISER // 2, y))
+            first = row.to_global(db.Point(pin.x, pin.bottom))
+            draw.via_at(top, "met1", "met2", first.x, first.y, along="y")
+            second = row.to_global(db.Point(pin.x, y))
+            draw.via_at(top, "met2", "met3", second.x, second.y, along="y")
+            return
         if pin.kind == "sd":
             via_y = min(max(y, pin.bottom + VIA_INSET), pin.top - VIA_INSET)
             along = "y"
@@ -665,7 +725,12 @@ class Builder:
             via_y = pin.bottom
             along = "x"
         low, high = min(via_y, y), max(via_y, y)
-        self.shape(row, "met2", db.Box(pin.x - STUB // 2, low - 185, pin.x + STUB // 2, high + 185))
+        # a short stub stays full width, because a narrow neck between its two
+        # via pads would leave notches under the met2 spacing
+        if pin.width == STUB or high - low < NECK_MIN:
+            self.shape(row, "met2", db.Box(pin.x - STUB // 2, low - 185, pin.x + STUB // 2, high + 185))
+        else:
+            self.shape(row, "met2", db.Box(pin.x - pin.width // 2, low, pin.x + pin.width // 2, high))
         first = row.to_global(db.Point(pin.x, via_y))
         draw.via_at(top, "met1", "met2", first.x, first.y, along=along)
         second = row.to_global(db.Point(pin.x, y))
@@ -776,6 +841,7 @@ class Builder:
         self.assign_rows()
         self.order()
         self.collect_pins()
+        self.lift_drains()
         self.make_tracks()
         self.place_jumpers()
         self.reach_edges()

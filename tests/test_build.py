@@ -284,3 +284,56 @@ def test_no_pair_when_the_drain_is_off_the_riser():
     builder.assign_rows()
     builder.order()
     assert builder.pairs == {}
+
+
+def test_vco_odd_hint_keeps_ring_nodes_in_one_row(tmp_path, monkeypatch):
+    print("building vco_odd from bhilo/cells/vco_odd.py, with nf=2 pfets paired over nf=1 nfets")
+    builders = []
+    run = block.Builder.run
+
+    def keep(self, top, rings=None):
+        builders.append(self)
+        return run(self, top, rings)
+
+    monkeypatch.setattr(block.Builder, "run", keep)
+    summary = build.build("vco_odd", f"{CASES}/vco_odd.spice", tmp_path / "vco_odd.gds", build_dir=tmp_path,
+                          log=print)
+    found = labelled_ports(tmp_path / "vco_odd.gds", "vco_odd")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert summary["area_um2"] < 2500
+    builder = builders[0]
+    stages = {f"XMN{side}{stage}": f"XMP{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
+    assert stages.items() <= builder.pairs.items()
+    ring = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
+    print(f"met4 columns {sorted(builder.jumpers)}")
+    assert not {"ra1", "rb1", "ra2", "rb2"} & set(builder.jumpers)
+    for net in sorted(ring):
+        tracks = [track for row in builder.rows for track in row.tracks if track.net == net]
+        print(f"{net}: {len(tracks)} tracks, kinds {[track.kind for track in tracks]}")
+        assert all(track.kind == "g" for track in tracks)
+
+
+def test_vco_odd_without_hint(tmp_path, monkeypatch):
+    print("building vco_odd without its row hint")
+    monkeypatch.setattr(block, "load_hints", lambda cell: None)
+    summary = build.build("vco_odd", f"{CASES}/vco_odd.spice", tmp_path / "vco_odd.gds", build_dir=tmp_path)
+    found = labelled_ports(tmp_path / "vco_odd.gds", "vco_odd")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert summary["area_um2"] < 2500
+
+
+@pytest.mark.parametrize("upper_columns, paired", [
+    ([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000), db.Box(1310, 0, 1540, 1000)], True),
+    ([db.Box(30, 0, 260, 1000), db.Box(1310, 0, 1540, 1000)], False),
+])
+def test_pair_with_other_finger_count(upper_columns, paired):
+    print(f"an nf=1 nfet under a pfet with columns {[(b.left, b.right) for b in upper_columns]}")
+    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
+    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
+    upper = footprint(upper_columns)
+    upper.pads = [db.Box(310, 1205, 620, 1435), db.Box(950, 1205, 1260, 1435)]
+    builder = block.Builder(circuit, {"XN": footprint(upper_columns[:1] + [db.Box(670, 0, 900, 1000)]),
+                                      "XP": upper}, hints=[["XN"], ["XP"]], log=lambda message: None)
+    builder.assign_rows()
+    builder.order()
+    assert builder.pairs == ({"XN": "XP"} if paired else {})
