@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import draw
 from .draw import nm
+from .layers import METAL
 
 # row frame: device diffusion starts at y = 0, gates at the top, rail below
 DIFF_GAP = 400
@@ -92,6 +93,22 @@ class Footprint:
         left = min(left, middle - BAR_MIN // 2)
         right = max(right, middle + BAR_MIN // 2)
         return db.Box(left, bottom, right, bottom + BAR_HEIGHT)
+
+    @property
+    def riser(self):
+        """x of the drain riser of an inverter pair, beside the gate over the first drain column.
+
+        A device with an even finger count has its middle gate right of that
+        column, so its riser sits left of the gate.
+        """
+        if self.kind != "mos" or len(self.columns) < 2:
+            return None
+        drain = self.columns[1]
+        for offset in (RISER_OFFSET, -RISER_OFFSET):
+            x = self.gate.x + offset
+            if drain.left <= x <= drain.right:
+                return x
+        return None
 
     @property
     def gate(self):
@@ -307,10 +324,7 @@ class Builder:
         supplies = (self.ground, self.power)
 
         def riser(fp):
-            if fp.kind != "mos" or len(fp.columns) < 2:
-                return None
-            x = fp.gate.x + RISER_OFFSET
-            return x if fp.columns[1].left <= x <= fp.columns[1].right else None
+            return fp.riser
 
         def joins(lower_fp, upper_fp):
             x = riser(lower_fp)
@@ -443,7 +457,7 @@ class Builder:
                     # the strap carries the gate and the riser the drain into the channel
                     row.pins.append(Pin(device.nets["g"], "strap", x + gate.x, gate.y, gate.y, gate.y,
                                         device.name))
-                    row.pins.append(Pin(device.nets["d"], "riser", x + gate.x + RISER_OFFSET, gate.y, gate.y,
+                    row.pins.append(Pin(device.nets["d"], "riser", x + fp.riser, gate.y, gate.y,
                                         gate.y, device.name))
                 elif device.name not in paired:
                     row.pins.append(Pin(device.nets[top_terminal], "g", x + gate.x, gate.y, gate.y, gate.y,
@@ -617,6 +631,22 @@ class Builder:
         self.draw_spines()
         self.draw_jumpers()
         self.draw_pairs()
+        self.close_notches()
+
+    def close_notches(self):
+        """Fill the gaps between via pads that nearly touch on one wire.
+
+        A narrow riser through two such pads leaves notches under the metal
+        spacing on both sides of it, so each notch is filled flat.
+        """
+        layout = self.top.layout()
+        for metal in ("met1", "met2", "met3"):
+            index = draw.layer(layout, metal)
+            merged = db.Region(self.top.shapes(index)).merged()
+            for pair in merged.notch_check(nm(METAL[metal][1]), False, db.Metrics.Projection).each():
+                fill = pair.bbox()
+                if fill.width() > 0 and fill.height() > 0:
+                    self.top.shapes(index).insert(fill)
 
     def draw_pairs(self):
         """Join each inverter pair's gates by a met1 strap and its drains by a met2 riser."""
@@ -631,7 +661,7 @@ class Builder:
             draw.rect(self.top, "met1", db.Box(low_bar.left, low_bar.bottom, low_bar.right, high_bar.top))
 
             # drain riser from column end to column end
-            riser_x = x + lower_fp.gate.x + RISER_OFFSET
+            riser_x = x + lower_fp.riser
             ends = []
             for row, fp in ((lower, lower_fp), (upper, upper_fp)):
                 drain = fp.columns[1]
@@ -717,6 +747,7 @@ class Builder:
             draw.via_at(top, "met1", "met2", first.x, first.y, along="y")
             second = row.to_global(db.Point(pin.x, y))
             draw.via_at(top, "met2", "met3", second.x, second.y, along="y")
+
             return
         if pin.kind == "sd":
             via_y = min(max(y, pin.bottom + VIA_INSET), pin.top - VIA_INSET)

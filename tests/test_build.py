@@ -247,7 +247,7 @@ def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
     assert any("bounding box" in message and "summed device area" in message for message in messages)
     builder = builders[0]
     print(f"pairs {builder.pairs}, met4 columns {sorted(builder.jumpers)}")
-    assert builder.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1"}
+    assert builder.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1", "XNO2": "XPO2"}
     assert not {"N1", "N2", "N3", "N4", "N5"} & set(builder.jumpers)
 
 
@@ -337,3 +337,92 @@ def test_pair_with_other_finger_count(upper_columns, paired):
     builder.assign_rows()
     builder.order()
     assert builder.pairs == ({"XN": "XP"} if paired else {})
+
+
+TWO_FINGERS = [db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000), db.Box(1310, 0, 1540, 1000)]
+TWO_PADS = [db.Box(310, 1205, 620, 1435), db.Box(950, 1205, 1260, 1435)]
+
+
+@pytest.mark.parametrize("drain, riser", [
+    (db.Box(670, 0, 900, 1000), 735),
+    (db.Box(735, 0, 900, 1000), 735),
+    (db.Box(740, 0, 900, 1000), None),
+])
+def test_riser_left_of_an_even_finger_gate(drain, riser):
+    print(f"nf=2 device with its drain column at {drain.left}..{drain.right}, gate at 1105")
+    fp = footprint([TWO_FINGERS[0], drain, TWO_FINGERS[2]])
+    fp.pads = list(TWO_PADS)
+    assert fp.riser == riser
+
+
+def test_riser_right_of_a_single_gate():
+    print("nf=1 device keeps its riser right of the gate")
+    assert footprint([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)]).riser == 835
+
+
+def test_riser_missing_on_a_resistor():
+    fp = footprint([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)])
+    fp.kind = "res"
+    assert fp.riser is None
+
+
+def test_two_finger_inverters_pair():
+    print("nf=2 nfet under an nf=2 pfet pairs on the left riser")
+    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
+    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
+    footprints = {}
+    for name in devices:
+        footprints[name] = footprint(list(TWO_FINGERS))
+        footprints[name].pads = list(TWO_PADS)
+    builder = block.Builder(circuit, footprints, hints=[["XN"], ["XP"]], log=lambda message: None)
+    builder.assign_rows()
+    builder.order()
+    assert builder.pairs == {"XN": "XP"}
+
+
+@pytest.mark.parametrize("gap, filled", [(120, True), (130, True), (140, False), (200, False)])
+def test_close_notches_between_near_pads(gap, filled):
+    print(f"two met2 pads {gap} nm apart on a 140 nm riser")
+    layout = db.Layout()
+    top = layout.create_cell("notch")
+    draw.rect(top, "met2", db.Box(0, 0, 260, 320))
+    draw.rect(top, "met2", db.Box(-10, 320 + gap, 270, 690 + gap))
+    draw.rect(top, "met2", db.Box(60, 160, 200, 2000))
+    builder = type("Drawn", (), {"top": top})()
+    block.Builder.close_notches(builder)
+    metal = db.Region(top.shapes(draw.layer(layout, "met2"))).merged()
+    notches = metal.notch_check(140, False, db.Metrics.Projection)
+    assert notches.is_empty()
+    added = len(list(top.shapes(draw.layer(layout, "met2")).each())) - 3
+    assert (added > 0) == filled
+
+
+def test_vco_wide_hint_pairs_every_ring_inverter(tmp_path, monkeypatch):
+    print("building vco_wide from bhilo/cells/vco_wide.py, every ring device in an inverter pair")
+    builders = []
+    run = block.Builder.run
+
+    def keep(self, top, rings=None):
+        builders.append(self)
+        return run(self, top, rings)
+
+    monkeypatch.setattr(block.Builder, "run", keep)
+    summary = build.build("vco_wide", f"{CASES}/vco_wide.spice", tmp_path / "vco_wide.gds", build_dir=tmp_path,
+                          log=print)
+    found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert summary["area_um2"] < 1500
+    builder = builders[0]
+    wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
+              for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
+    print(f"{len(builder.pairs)} pairs")
+    assert wanted.items() <= builder.pairs.items()
+
+
+def test_vco_wide_without_hint(tmp_path, monkeypatch):
+    print("building vco_wide without its row hint")
+    monkeypatch.setattr(block, "load_hints", lambda cell: None)
+    summary = build.build("vco_wide", f"{CASES}/vco_wide.spice", tmp_path / "vco_wide.gds", build_dir=tmp_path)
+    found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert summary["area_um2"] < 2000
