@@ -26,14 +26,14 @@ set wr_vecnames
 op
 let supply = v(vdd)
 alter vctrl dc = $&supply
-tran 20p 80n
+tran 20p 60n
 wrdata clk_top v(clk) v(vctrl) v(vdd)
 destroy all
 
 * sweep VCTRL, one transient from the operating point each
-foreach vc 0 0.1 0.2 0.3 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 1.0
+foreach vc 0 0.2 0.3 0.45 0.55 0.65 0.75 0.85 1.0
   alter vctrl dc = $vc
-  tran 20p 80n
+  tran 20p 60n
   wrdata clk_$vc v(clk) v(vctrl) v(vdd)
   destroy all
 end

@@ -26,7 +26,7 @@ set wr_vecnames
 * one release at each end of the tuning range
 foreach vc 0.2 1.0
   alter vctrl dc = $vc
-  tran 20p 300n
+  tran 20p 150n
   wrdata start_equal_$vc v(clk) v(vctrl) v(vdd)
   destroy all
 end

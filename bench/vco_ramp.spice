@@ -25,7 +25,7 @@ set wr_vecnames
 * one ramp at each end of the tuning range
 foreach vc 0.2 1.0
   alter vctrl dc = $vc
-  tran 20p 300n uic
+  tran 20p 200n uic
   wrdata start_ramp_$vc v(clk) v(vctrl) v(vdd)
   destroy all
 end

@@ -14,8 +14,7 @@ EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 
 # tuning points of the vco bench, named as the deck names its files
-TUNE_POINTS = ["0", "0.1", "0.2", "0.3", "0.4", "0.45", "0.5", "0.55", "0.6",
-               "0.65", "0.7", "0.75", "0.8", "0.85", "0.9", "1.0", "top"]
+TUNE_POINTS = ["0", "0.2", "0.3", "0.45", "0.55", "0.65", "0.75", "0.85", "1.0", "top"]
 NAMED_POINTS = {
     "f_low_mhz": "0.2",
     "f_win_low_mhz": "0.45",

@@ -98,7 +98,7 @@ def test_lock_point_takes_segment_of_target_in_either_order():
 
 
 def tuning_frequencies():
-    return [100 + 60 * index for index in range(len(vcomeasure.TUNE_POINTS))]
+    return [100 + 120 * index for index in range(len(vcomeasure.TUNE_POINTS))]
 
 
 def test_tuning_figures(tmp_path):
