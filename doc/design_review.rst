@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. A finding whose part is not built yet names the step of the order of work (in the architecture document, section "Order of work") that adds its cover, and its rule stands on the open list ``signoff/pending`` until then.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. A finding whose part is not built yet names the step of the order of work (in the architecture document, section "Order of work") that adds its cover, and its rule stands on the open list ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - CI on a 2-core machine. The lock runs alone, at 126 s per simulated microsecond before extraction, take 16 to 21 minutes each, and signoff's default 30-minute run limit can fail a passing lock run.
      - Blocks the schedule
      - Cost per simulated microsecond is measured on the extracted VCO now (see the bench cost table) and on the extracted tile in step 6. Lock runs end 2.5 us after LOCK or at 11 us, the power, spur and jitter benches start at the lock point, and each lock bench sets its own run limit. The CI split of the lock cases is revised from the tile's measured cost before the lock rows close.
-     - Bench cost table (doc/bench_costs.rst). Open until step 6.
+     - The bench cost table in the Bench costs document. Open until step 6.
    * - R4
      - C2 sized at 5 fF/um2 at 0.4 V where the capacitor gives 4.3 to 4.7, with no stripe overhead and a loop table that mixed two values of Kvco. At 110 pF the tile reaches 40,300 um2.
      - Blocks the area row if Kvco is 1.5 GHz/V or more
@@ -77,3 +77,28 @@ This table holds every fault that a review of the tile's design found, with the 
      - Blocks the release
      - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
      - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), now. The tile's own power-up is part of the lock bench, step 6.
+   * - V1
+     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 648 MHz at ss_hot and 667 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 27 MHz, and LOCK would never rise.
+     - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
+     - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 16 to 21 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
+     - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
+   * - V2
+     - CI time. The extracted VCO costs about 500 s per simulated microsecond on a loaded machine, four times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
+     - Blocks the 60-minute CI limit once the tile exists
+     - The budget is rebuilt from the measured cost in the Bench costs document. Lock runs that end once 40 in-band FB cycles are seen, and one job for each lock case, are the planned remedies, decided with the tile's measured cost.
+     - The bench cost table in the Bench costs document. Open until step 6.
+   * - V3
+     - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
+     - Blocks the release
+     - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. They stay stretch rows until the VCO meets them, and the pump rows are to be extended to the highest measured lock point.
+     - Stretch rows vco_win_low and vco_win_high, now. The cp rows, step 2.
+   * - V4
+     - The measured Kvco spread (0.2 to 2.9 GHz/V at the N = 16 lock point after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
+     - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
+     - The loop sizing takes the measured Kvco at each corner's lock points. Raising the crossover with the square root of the sizing Kvco keeps C2 at 87 pF at the cost of about 3 degrees of margin.
+     - Stretch rows vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report, step 4.
+   * - V5
+     - With the feed-forward and the keeper each at half the main inverter, their sum exactly ties the main inverter at a node, so the static state with every ra node low and every rb node high sits on a line of equilibria decided only by second-order effects.
+     - Minor, not shown to latch
+     - A keeper at half the feed-forward inverter, which makes the sum strictly smaller than the main inverter, is being sized. The state is to be added as a start case.
+     - Still open, listed here. The static-state runs of the sizing study did not include this pattern.
