@@ -1,0 +1,92 @@
+Bench costs
+===========
+
+The benches run on the RC-extracted VCO, and its wiring resistors make them far slower than on the schematic. Plan a bench from these figures, and set its ``minutes`` above its longest run.
+
+Cost of a simulated microsecond
+-------------------------------
+
+``bash bench/vco_cost.sh`` runs the vco bench's circuit at tt and VCTRL = 0.6 V for 1 us on one thread, with a 20 ps maximum step, once on the extracted netlist that ``signoff extract`` writes and once on the schematic netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Netlist
+     - Seconds per simulated us
+     - Elements
+     - f at 0.6 V
+   * - Extracted with RC
+     - 451
+     - 52 devices, about 2,800 resistors
+     - 359.6 MHz
+   * - Schematic
+     - 21
+     - 52 devices
+     - 655.5 MHz
+
+The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement.
+
+Sign-off checks
+---------------
+
+These seconds come from one ``signoff run signoff/pll.toml`` on the 8-core machine, with three other ngspice runs beside it. The spec check runs the three VCO benches at nine corners, several at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Check
+     - Seconds
+   * - lock
+     - 0
+   * - drc (KLayout deck and Magic)
+     - 6
+   * - lvs
+     - 1
+   * - pex
+     - 4
+   * - spec
+     - 664
+
+Each bench run's own wall time, from its deck's creation to its measurement's log, was read with::
+
+    for d in build/signoff/pll/spec/*/*/; do
+      echo "$d $(( $(stat -c %Y $d/post.log) - $(stat -c %Y $d/run.sp) ))"
+    done
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 14 14 14
+
+   * - Bench
+     - Simulated time per corner
+     - Least (s)
+     - Most (s)
+     - Nine corners (s)
+     - Per simulated us (s)
+   * - vco
+     - 10 points of 60 ns
+     - 235
+     - 270
+     - 2278
+     - about 420
+   * - vco_ramp
+     - 2 runs of 200 ns
+     - 134
+     - 154
+     - 1296
+     - about 360
+   * - vco_equal
+     - 2 runs of 150 ns
+     - 112
+     - 157
+     - 1191
+     - about 440
+
+The three benches take 4,765 core seconds (79 core minutes) in all. On 8 cores the spec check took 11 minutes. On a 2-core machine it would take about 40 minutes, which with the build, the tests and the other checks leaves CI close to its 60-minute limit. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
+
+CI as a whole
+-------------
+
+``.ci/run`` on a clean clone spends about a minute creating the virtual environment, under a minute on the netlist and layout, about two minutes on the tests (the second-simulation test of the VCO bench runs ngspice for about 100 s), and then the two sign-off runs.
