@@ -229,8 +229,8 @@ def test_supplies_off_the_rails(tmp_path):
     assert {"VDD", "VSS", "A", "Y"} <= set(found)
 
 
-def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
-    print("building vco5 from bhilo/cells/vco5.py, with each ring stage an aligned pair")
+def build_keeping_builder(name, tmp_path, monkeypatch, log=print):
+    """Build a test case and return its summary with the builder that placed it."""
     builders = []
     run = block.Builder.run
 
@@ -239,13 +239,17 @@ def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
         return run(self, top, rings)
 
     monkeypatch.setattr(block.Builder, "run", keep)
+    summary = build.build(name, f"{CASES}/{name}.spice", tmp_path / f"{name}.gds", build_dir=tmp_path, log=log)
+    return summary, builders[0]
+
+
+def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
+    print("building vco5 from bhilo/cells/vco5.py, with each ring stage an aligned pair")
     messages = []
-    summary = build.build("vco5", f"{CASES}/vco5.spice", tmp_path / "vco5.gds", build_dir=tmp_path,
-                          log=messages.append)
+    summary, builder = build_keeping_builder("vco5", tmp_path, monkeypatch, log=messages.append)
     assert [row[0] for row in summary["rows"]] == ["n", "p"]
     assert summary["area_um2"] < 2500
     assert any("bounding box" in message and "summed device area" in message for message in messages)
-    builder = builders[0]
     print(f"pairs {builder.pairs}, met4 columns {sorted(builder.jumpers)}")
     assert builder.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1", "XNO2": "XPO2"}
     assert not {"N1", "N2", "N3", "N4", "N5"} & set(builder.jumpers)
@@ -288,20 +292,10 @@ def test_no_pair_when_the_drain_is_off_the_riser():
 
 def test_vco_odd_hint_keeps_ring_nodes_in_one_row(tmp_path, monkeypatch):
     print("building vco_odd from bhilo/cells/vco_odd.py, with nf=2 pfets paired over nf=1 nfets")
-    builders = []
-    run = block.Builder.run
-
-    def keep(self, top, rings=None):
-        builders.append(self)
-        return run(self, top, rings)
-
-    monkeypatch.setattr(block.Builder, "run", keep)
-    summary = build.build("vco_odd", f"{CASES}/vco_odd.spice", tmp_path / "vco_odd.gds", build_dir=tmp_path,
-                          log=print)
+    summary, builder = build_keeping_builder("vco_odd", tmp_path, monkeypatch)
     found = labelled_ports(tmp_path / "vco_odd.gds", "vco_odd")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 2500
-    builder = builders[0]
     stages = {f"XMN{side}{stage}": f"XMP{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
     assert stages.items() <= builder.pairs.items()
     ring = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
@@ -399,20 +393,10 @@ def test_close_notches_between_near_pads(gap, filled):
 
 def test_vco_wide_hint_pairs_every_ring_inverter(tmp_path, monkeypatch):
     print("building vco_wide from bhilo/cells/vco_wide.py, every ring device in an inverter pair")
-    builders = []
-    run = block.Builder.run
-
-    def keep(self, top, rings=None):
-        builders.append(self)
-        return run(self, top, rings)
-
-    monkeypatch.setattr(block.Builder, "run", keep)
-    summary = build.build("vco_wide", f"{CASES}/vco_wide.spice", tmp_path / "vco_wide.gds", build_dir=tmp_path,
-                          log=print)
+    summary, builder = build_keeping_builder("vco_wide", tmp_path, monkeypatch)
     found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 1500
-    builder = builders[0]
     wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
               for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
     print(f"{len(builder.pairs)} pairs")
