@@ -27,7 +27,7 @@ set wr_vecnames
 foreach vc 0.2 1.0
   alter vctrl dc = $vc
   tran 20p 150n
-  wrdata start_equal_$vc v(clk) v(vctrl) v(vdd)
+  wrdata start_equal_$vc v(clk) v(vctrl) v(vdd) v(xdut.ra3) v(xdut.rb3)
   destroy all
 end
 .endc

@@ -26,7 +26,7 @@ set wr_vecnames
 foreach vc 0.2 1.0
   alter vctrl dc = $vc
   tran 20p 200n uic
-  wrdata start_ramp_$vc v(clk) v(vctrl) v(vdd)
+  wrdata start_ramp_$vc v(clk) v(vctrl) v(vdd) v(xdut.ra3) v(xdut.rb3)
   destroy all
 end
 .endc

@@ -28,24 +28,30 @@ LOCK_POINTS = {"n16": 640.0, "n24": 960.0}
 
 HEADER = ["time", "v(clk)", "v(vctrl)", "v(vdd)"]
 
+# ra3 must swing this share of VDD before its antiphase share is read
+STAGE_SWING_MIN = 0.1
+
+# start-up records also hold the last ring stage's two outputs
+START_HEADER = HEADER + ["v(xdut.ra3)", "v(xdut.rb3)"]
+
 
 class MeasureError(Exception):
     pass
 
 
-def read_record(path):
-    """Read one wrdata record of time, CLK, VCTRL and VDD."""
+def read_record(path, header=HEADER):
+    """Read one wrdata record of time, CLK, VCTRL and VDD, and any further columns the header names."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such record")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != HEADER:
-        raise MeasureError(f"{path}: header is not {' '.join(HEADER)}")
+    if not lines or lines[0].split() != header:
+        raise MeasureError(f"{path}: header is not {' '.join(header)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(HEADER):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, not {len(HEADER)}")
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, not {len(header)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -57,7 +63,7 @@ def read_record(path):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    return tuple(data[:, column] for column in range(len(header)))
 
 
 def window(time, *signals, start=0.5):
@@ -153,15 +159,24 @@ def measure_tuning(folder):
 
 
 def measure_start(folder):
-    """Start-up swing of CLK in each start_* record of a run folder."""
+    """CLK swing, antiphase share and CLK frequency of each start_* record of a run folder.
+
+    A ring whose two halves oscillate together still gives CLK at full swing, so the
+    peak-to-peak of ra3 - rb3 over that of ra3 tells the modes apart: near 200 % in
+    antiphase, near 0 in phase. It is None where ra3 barely moves."""
     records = sorted(Path(folder).glob("start_*"))
     if not records:
         raise MeasureError(f"{folder}: no start_* records")
     results = []
     for record in records:
-        time, clk, _, supply = read_record(record)
-        _, clk_end, supply_end = window(time, clk, supply, start=2.0 / 3.0)
-        results.append((record.name, 100.0 * swing(clk_end, supply_end),
+        time, clk, _, supply, side_a, side_b = read_record(record, START_HEADER)
+        _, clk_end, supply_end, end_a, end_b = window(time, clk, supply, side_a, side_b, start=2.0 / 3.0)
+        own = end_a.max() - end_a.min()
+        difference = end_a - end_b
+        antiphase = None
+        if own >= STAGE_SWING_MIN * supply_end[-1]:
+            antiphase = 100.0 * (difference.max() - difference.min()) / own
+        results.append((record.name, 100.0 * swing(clk_end, supply_end), antiphase,
                         clock_frequency(time, clk, supply)))
     return results
 
@@ -189,10 +204,13 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{name} = {format_value(value)}")
         else:
-            for name, share, frequency in measure_start(folder):
+            for name, share, antiphase, frequency in measure_start(folder):
                 shown = "no value" if frequency is None else f"{frequency:.1f} MHz"
-                print(f"* {name}: swing {share:.1f} % of VDD, {shown}")
+                mode = "no value" if antiphase is None else f"{antiphase:.1f} %"
+                print(f"* {name}: CLK swing {share:.1f} %, ra3 - rb3 over ra3 {mode}, {shown}")
                 print(f"start_swing_pct = {share:.4g}")
+                if antiphase is not None:
+                    print(f"start_diff_pct = {antiphase:.4g}")
     except MeasureError as error:
         print(f"vcomeasure: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ The benches run on the RC-extracted VCO, and its wiring resistors make them far 
 Cost of a simulated microsecond
 -------------------------------
 
-``bash bench/vco_cost.sh`` runs the vco bench's circuit at tt and VCTRL = 0.6 V for 1 us on one thread, with a 20 ps maximum step, once on the extracted netlist that ``signoff extract`` writes and once on the schematic netlist.
+``bash bench/vco_cost.sh``, run at commit e7269af, runs the vco bench's circuit at tt and VCTRL = 0.6 V for 1 us on one thread, with a 20 ps maximum step, once on the extracted netlist that ``signoff extract`` writes and once on the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The extracted run is 21 times slower than the schematic run. Three other single-
 Sign-off checks
 ---------------
 
-These seconds come from one ``signoff run signoff/pll.toml`` on the 8-core machine, with three other ngspice runs beside it. The spec check runs the three VCO benches at nine corners, several at a time.
+These seconds come from one ``signoff run signoff/pll.toml`` at commit e7269af (the VCO with its keepers at 1.5/3 um, one size above the present ones) on the 8-core machine, with three other ngspice runs beside it. The spec check runs the three VCO benches at nine corners, several at a time.
 
 .. list-table::
    :header-rows: 1

@@ -76,9 +76,9 @@ This table holds every fault that a review of the tile's design found, with the 
      - No bench powered the VCO up. An even ring has positive common-mode feedback in each half, so with both outputs of one stage high and both of the next low it can hold itself, and a supply ramp acts on both halves alike. The benches that start with VDD on and a kick would then measure a healthy ring.
      - Blocks the release
      - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
-     - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), now. The tile's own power-up is part of the lock bench, step 6.
+     - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), and vco_start_ramp_mode and vco_start_equal_mode, which also require the halves to run in antiphase, now. The tile's own power-up is part of the lock bench, step 6.
    * - V1
-     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 648 MHz at ss_hot and 667 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 27 MHz, and LOCK would never rise.
+     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 714 MHz at ss_hot and 728 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
      - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 16 to 21 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
      - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
@@ -100,5 +100,5 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V5
      - With the feed-forward and the keeper each at half the main inverter, their sum exactly ties the main inverter at a node, so the static state with every ra node low and every rb node high sits on a line of equilibria decided only by second-order effects.
      - Minor, not shown to latch
-     - A keeper at half the feed-forward inverter, which makes the sum strictly smaller than the main inverter, is being sized. The state is to be added as a start case.
-     - Still open, listed here. The static-state runs of the sizing study did not include this pattern.
+     - Fixed. The keeper is now 1/2 um, so the feed-forward and keeper sum to 2.5/5 um against the main inverter's 3/6 um. A keeper weaker still (0.75/1.5 um) let the halves oscillate together after the start-up cases, with CLK at full swing, so the start-up benches now also read the last stage's differential swing.
+     - Static-state runs of the sizing study from ten patterns, this one among them, at nine corners and four VCTRL values (no pattern held). Rows vco_start_ramp_mode and vco_start_equal_mode.

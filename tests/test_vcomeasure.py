@@ -9,10 +9,12 @@ from bhilo.vcomeasure import MeasureError
 VDD = 1.2
 
 
-def write_record(path, time, clk, vctrl=0.6, supply=VDD):
-    lines = ["time v(clk) v(vctrl) v(vdd)"]
-    for instant, value in zip(time, clk):
-        lines.append(f"{instant:.12e} {value:.9e} {vctrl:.6e} {supply:.6e}")
+def write_record(path, time, clk, vctrl=0.6, supply=VDD, sides=None):
+    header = vcomeasure.HEADER if sides is None else vcomeasure.START_HEADER
+    lines = [" ".join(header)]
+    for index, (instant, value) in enumerate(zip(time, clk)):
+        extra = "" if sides is None else f" {sides[0][index]:.9e} {sides[1][index]:.9e}"
+        lines.append(f"{instant:.12e} {value:.9e} {vctrl:.6e} {supply:.6e}{extra}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -161,13 +163,38 @@ def test_time_must_increase(tmp_path):
 
 
 def test_start_swing(tmp_path):
-    print("start-up swing of a ring that starts and one that latches")
+    print("start-up swing of a ring that starts, one that latches and one whose halves run together")
     time, clk = square(700e6, stop=300e-9)
-    write_record(tmp_path / "start_ramp_0.2", time, clk)
-    write_record(tmp_path / "start_ramp_1.0", time, np.full(time.size, VDD))
-    results = dict((name, share) for name, share, _ in vcomeasure.measure_start(tmp_path))
-    assert results["start_ramp_0.2"] == pytest.approx(100.0, abs=1.0)
-    assert results["start_ramp_1.0"] == pytest.approx(0.0)
+    _, opposite = square(700e6, stop=300e-9, phase=0.5)
+    flat = np.full(time.size, VDD)
+    write_record(tmp_path / "start_ramp_0.2", time, clk, sides=(clk, opposite))
+    write_record(tmp_path / "start_ramp_1.0", time, flat, sides=(flat, np.zeros(time.size)))
+    write_record(tmp_path / "start_equal_1.0", time, clk, sides=(clk, clk))
+    results = {name: (share, antiphase) for name, share, antiphase, _ in vcomeasure.measure_start(tmp_path)}
+    assert results["start_ramp_0.2"] == (pytest.approx(100.0, abs=1.0), pytest.approx(200.0, abs=2.0))
+    assert results["start_ramp_1.0"] == (pytest.approx(0.0), None)
+    assert results["start_equal_1.0"] == (pytest.approx(100.0, abs=1.0), pytest.approx(0.0))
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.09, None), (0.11, 200.0)])
+def test_antiphase_needs_stage_swing(tmp_path, amplitude, expected):
+    print(f"ra3 swinging {100 * amplitude:.0f} % of VDD in antiphase with rb3")
+    time, clk = square(700e6, stop=300e-9)
+    side_a = VDD / 2 + amplitude * VDD * (clk - VDD / 2) / VDD
+    side_b = VDD - side_a
+    write_record(tmp_path / "start_equal_0.2", time, clk, sides=(side_a, side_b))
+    (_, _, antiphase, _), = vcomeasure.measure_start(tmp_path)
+    if expected is None:
+        assert antiphase is None
+    else:
+        assert antiphase == pytest.approx(expected, abs=2.0)
+
+
+def test_start_record_needs_ring_outputs(tmp_path):
+    print("a start record without the ring outputs is an error")
+    write_record(tmp_path / "start_ramp_0.2", *square(700e6, stop=300e-9))
+    with pytest.raises(MeasureError, match="header"):
+        vcomeasure.measure_start(tmp_path)
 
 
 def test_main_fails_without_records(tmp_path, monkeypatch, capsys):
