@@ -30,7 +30,7 @@ The extracted run is 21 times slower than the schematic run. Three other single-
 Sign-off checks
 ---------------
 
-These seconds come from one ``signoff run signoff/pll.toml`` at commit e7269af (the VCO with its keepers at 1.5/3 um, one size above the present ones) on the 8-core machine, with three other ngspice runs beside it. The spec check runs the three VCO benches at nine corners, several at a time.
+These seconds come from the clean-clone CI run of commit bcbdc6a (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine, with nothing else running), whose ``signoff run signoff/pll.toml`` ended SIGNOFF OPEN. The spec check runs the three VCO benches at nine corners, several at a time.
 
 .. list-table::
    :header-rows: 1
@@ -41,13 +41,13 @@ These seconds come from one ``signoff run signoff/pll.toml`` at commit e7269af (
    * - lock
      - 0
    * - drc (KLayout deck and Magic)
-     - 6
+     - 4
    * - lvs
      - 1
    * - pex
-     - 4
+     - 3
    * - spec
-     - 664
+     - 507
 
 Each bench run's own wall time, from its deck's creation to its measurement's log, was read with::
 
@@ -67,26 +67,26 @@ Each bench run's own wall time, from its deck's creation to its measurement's lo
      - Per simulated us (s)
    * - vco
      - 10 points of 60 ns
-     - 235
-     - 270
-     - 2278
-     - about 420
+     - 175
+     - 211
+     - 1783
+     - about 330
    * - vco_ramp
      - 2 runs of 200 ns
-     - 134
-     - 154
-     - 1296
-     - about 360
+     - 103
+     - 119
+     - 978
+     - about 270
    * - vco_equal
      - 2 runs of 150 ns
-     - 112
-     - 157
-     - 1191
-     - about 440
+     - 88
+     - 101
+     - 866
+     - about 320
 
-The three benches take 4,765 core seconds (79 core minutes) in all. On 8 cores the spec check took 11 minutes. On a 2-core machine it would take about 40 minutes, which with the build, the tests and the other checks leaves CI close to its 60-minute limit. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
+The three benches take 3,627 core seconds (60 core minutes) in all. On 8 cores the spec check took 8.5 minutes. On a 2-core machine it would take about 30 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
 
 CI as a whole
 -------------
 
-``.ci/run`` on a clean clone spends about a minute creating the virtual environment, under a minute on the netlist and layout, about two minutes on the tests (the second-simulation test of the VCO bench runs ngspice for about 100 s), and then the two sign-off runs.
+The same CI run took 605 s: about 20 s for the virtual environment, the netlist and the layout, 79 s for the 184 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 507 s for ``signoff run signoff/pll.toml`` and 1 s for ``signoff run signoff/primitives.toml``.
