@@ -89,4 +89,4 @@ The three benches take 3,627 core seconds (60 core minutes) in all. On 8 cores t
 CI as a whole
 -------------
 
-The same CI run took 605 s: about 20 s for the virtual environment, the netlist and the layout, 79 s for the 184 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 507 s for ``signoff run signoff/pll.toml`` and 1 s for ``signoff run signoff/primitives.toml``.
+The same CI run took 605 s: 79 s for the 184 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 507 s for ``signoff run signoff/pll.toml``, 1 s for ``signoff run signoff/primitives.toml``, and the remaining 18 s for the virtual environment, the netlist and the layout.
