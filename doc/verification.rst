@@ -16,7 +16,7 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
      - Stimulus
      - Figures
    * - vco
-     - VCTRL at 0, 0.2, 0.3, 0.45, 0.55, 0.65, 0.75, 0.85 and 1.0 V and at VDD. Each point starts from the DC operating point and is disturbed only by a 10 uA, 50 ps current pulse into ring node ``ra1`` at 1 ns. Each run lasts 80 ns.
+     - VCTRL at 0, 0.2, 0.3, 0.45, 0.55, 0.65, 0.75, 0.85 and 1.0 V and at VDD. Each point starts from the DC operating point and is disturbed only by a 10 uA, 50 ps current pulse into ring node ``ra1`` at 1 ns. Each run lasts 60 ns with a 20 ps maximum step.
      - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz
    * - vco_ramp
      - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 200 ns, VCTRL at 0.2 and 1.0 V.
@@ -25,11 +25,11 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
      - VDD on, both outputs of each ring stage held equal for the operating point (alternately high and low from stage to stage) and then released, no kick, 150 ns, VCTRL at 0.2 and 1.0 V.
      - ``start_swing_pct`` and ``start_diff_pct`` for each run
 
-Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the supply. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %.
+Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone, and is printed only where ``ra3`` swings at least 10 % of VDD. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %.
 
 Kvco at a lock point is the slope of the segment of measured points that brackets 640 or 960 MHz, and the lock point is found on that segment. A segment with a point that has no value is not used.
 
-The measure is compared with a second simulation in ``tests/test_vco_bench.py``. At tt, the bench's 80 ns runs at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value.
+The measure is compared with a second simulation in ``tests/test_vco_bench.py``. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value.
 
 Lock bench
 ----------
