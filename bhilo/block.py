@@ -37,6 +37,10 @@ BAR_MIN = 400
 RISER = 140
 RISER_OFFSET = 370
 
+# the gate strap of a pair is narrower than the gate bars, which keeps its
+# coupling to the riser beside it small
+STRAP = 300
+
 # an unpaired drain lifted on its own riser: the channel track must clear the
 # gate via by the met2 spacing, and that device's gate stub is narrowed to a
 # riser above its via so the two pass each other
@@ -658,7 +662,8 @@ class Builder:
             # gate strap between the two bars
             low_bar = lower.to_global(lower_fp.bar.moved(x, 0))
             high_bar = upper.to_global(upper_fp.bar.moved(x, 0))
-            draw.rect(self.top, "met1", db.Box(low_bar.left, low_bar.bottom, low_bar.right, high_bar.top))
+            gate_x = x + lower_fp.gate.x
+            draw.rect(self.top, "met1", db.Box(gate_x - STRAP // 2, low_bar.bottom, gate_x + STRAP // 2, high_bar.top))
 
             # drain riser from column end to column end
             riser_x = x + lower_fp.riser

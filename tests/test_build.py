@@ -410,3 +410,40 @@ def test_vco_wide_without_hint(tmp_path, monkeypatch):
     found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 2000
+
+
+@pytest.fixture(scope="module")
+def pll_vco(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pll_vco")
+    print("building pll_vco from bhilo/cells/pll_vco.py")
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        summary, builder = build_keeping_builder("pll_vco", folder, monkeypatch)
+    return folder, summary, builder
+
+
+def test_pll_vco_hint_pairs_every_ring_inverter(pll_vco):
+    folder, summary, builder = pll_vco
+    found = labelled_ports(folder / "pll_vco.gds", "pll_vco")
+    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
+    assert [row[0] for row in summary["rows"]] == ["n", "n", "p", "p"]
+    assert summary["area_um2"] < 1300
+    wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
+              for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
+    print(f"{len(builder.pairs)} pairs")
+    assert wanted.items() <= builder.pairs.items()
+
+
+def test_pll_vco_gate_straps_are_narrow(pll_vco):
+    folder, _, builder = pll_vco
+    layout = db.Layout()
+    layout.read(str(folder / "pll_vco.gds"))
+    top = layout.cell("pll_vco")
+    met1 = [shape.box for shape in top.shapes(layout.layer(*DRAWING["met1"])).each() if shape.is_box()]
+    where = {device.name: (fp, x) for row in builder.rows for device, fp, x in row.placed}
+    for name in builder.pairs:
+        fp, x = where[name]
+        centre = x + fp.gate.x
+        straps = [b for b in met1 if b.left == centre - block.STRAP // 2 and b.right == centre + block.STRAP // 2
+                  and b.height() > block.BAR_HEIGHT]
+        print(f"{name}: {len(straps)} strap {block.STRAP} nm wide at x = {centre}")
+        assert len(straps) == 1
