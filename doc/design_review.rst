@@ -78,9 +78,9 @@ This table holds every fault that a review of the tile's design found, with the 
      - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
      - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), and vco_start_ramp_mode and vco_start_equal_mode, which also require the halves to run in antiphase, now. The tile's own power-up is part of the lock bench, step 6.
    * - V1
-     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 714 MHz at ss_hot and 728 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
+     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
-     - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 16 to 21 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
+     - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 13 to 17 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
      - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
    * - V2
      - CI time. The extracted VCO costs about 500 s per simulated microsecond on a loaded machine, four times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
@@ -93,7 +93,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. They stay stretch rows until the VCO meets them, and the pump rows are to be extended to the highest measured lock point.
      - Stretch rows vco_win_low and vco_win_high, now. The cp rows, step 2.
    * - V4
-     - The measured Kvco spread (0.2 to 2.9 GHz/V at the N = 16 lock point after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
+     - The measured Kvco spread (1.7 to 2.9 GHz/V at the N = 16 lock point and 1.9 to 3.5 GHz/V at N = 24 after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
      - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
      - The loop sizing takes the measured Kvco at each corner's lock points. Raising the crossover with the square root of the sizing Kvco keeps C2 at 87 pF at the cost of about 3 degrees of margin.
      - Stretch rows vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report, step 4.
