@@ -18,7 +18,7 @@ Cost of a simulated microsecond
      - f at 0.6 V
    * - Extracted with RC
      - 451
-     - 52 devices, about 2,800 resistors
+     - 52 devices, about 2,800 resistors (layout of commit e7269af)
      - 359.6 MHz
    * - Schematic
      - 21
@@ -30,7 +30,7 @@ The extracted run is 21 times slower than the schematic run. Three other single-
 Sign-off checks
 ---------------
 
-These seconds come from the clean-clone CI run of commit bcbdc6a (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine, with nothing else running), whose ``signoff run signoff/pll.toml`` ended SIGNOFF OPEN. The spec check runs the three VCO benches at nine corners, several at a time.
+These seconds come from the clean-clone CI run of commit 4287709 (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine, with nothing else running), whose ``signoff run signoff/pll.toml`` ended SIGNOFF OPEN. The spec check runs the three VCO benches at nine corners, several at a time.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +45,9 @@ These seconds come from the clean-clone CI run of commit bcbdc6a (``HOME=$(mktem
    * - lvs
      - 1
    * - pex
-     - 3
+     - 2
    * - spec
-     - 507
+     - 617
 
 Each bench run's own wall time, from its deck's creation to its measurement's log, was read with::
 
@@ -67,26 +67,26 @@ Each bench run's own wall time, from its deck's creation to its measurement's lo
      - Per simulated us (s)
    * - vco
      - 10 points of 60 ns
-     - 175
-     - 211
-     - 1783
-     - about 330
+     - 215
+     - 254
+     - 2156
+     - about 400
    * - vco_ramp
      - 2 runs of 200 ns
-     - 103
-     - 119
-     - 978
-     - about 270
+     - 121
+     - 145
+     - 1208
+     - about 340
    * - vco_equal
      - 2 runs of 150 ns
-     - 88
-     - 101
-     - 866
-     - about 320
+     - 109
+     - 127
+     - 1061
+     - about 390
 
-The three benches take 3,627 core seconds (60 core minutes) in all. On 8 cores the spec check took 8.5 minutes. On a 2-core machine it would take about 30 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
+The three benches take 4,425 core seconds (74 core minutes) in all. On 8 cores the spec check took 10 minutes. On a 2-core machine it would take about 37 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
 
 CI as a whole
 -------------
 
-The same CI run took 605 s: 79 s for the 184 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 507 s for ``signoff run signoff/pll.toml``, 1 s for ``signoff run signoff/primitives.toml``, and the remaining 18 s for the virtual environment, the netlist and the layout.
+The same CI run took 715 s: 79 s for the 186 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 618 s for ``signoff run signoff/pll.toml``, 1 s for ``signoff run signoff/primitives.toml``, and the remaining 17 s for the virtual environment, the netlist and the layout.
