@@ -83,7 +83,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 13 to 17 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
      - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
    * - V2
-     - CI time. The extracted VCO costs about 500 s per simulated microsecond on a loaded machine, four times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
+     - CI time. The extracted VCO costs 451 s per simulated microsecond on one thread, more than three times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
      - Blocks the 60-minute CI limit once the tile exists
      - The budget is rebuilt from the measured cost in the Bench costs document. Lock runs that end once 40 in-band FB cycles are seen, and one job for each lock case, are the planned remedies, decided with the tile's measured cost.
      - The bench cost table in the Bench costs document. Open until step 6.
