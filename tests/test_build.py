@@ -307,13 +307,14 @@ def test_vco_odd_hint_keeps_ring_nodes_in_one_row(tmp_path, monkeypatch):
         assert all(track.kind == "g" for track in tracks)
 
 
-def test_vco_odd_without_hint(tmp_path, monkeypatch):
-    print("building vco_odd without its row hint")
+@pytest.mark.parametrize("name, area_limit", [("vco_odd", 2500), ("vco_wide", 2000)])
+def test_vco_without_hint(tmp_path, monkeypatch, name, area_limit):
+    print(f"building {name} without its row hint")
     monkeypatch.setattr(block, "load_hints", lambda cell: None)
-    summary = build.build("vco_odd", f"{CASES}/vco_odd.spice", tmp_path / "vco_odd.gds", build_dir=tmp_path)
-    found = labelled_ports(tmp_path / "vco_odd.gds", "vco_odd")
+    summary = build.build(name, f"{CASES}/{name}.spice", tmp_path / f"{name}.gds", build_dir=tmp_path)
+    found = labelled_ports(tmp_path / f"{name}.gds", name)
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
-    assert summary["area_um2"] < 2500
+    assert summary["area_um2"] < area_limit
 
 
 @pytest.mark.parametrize("upper_columns, paired", [
@@ -402,14 +403,6 @@ def test_vco_wide_hint_pairs_every_ring_inverter(tmp_path, monkeypatch):
     print(f"{len(builder.pairs)} pairs")
     assert wanted.items() <= builder.pairs.items()
 
-
-def test_vco_wide_without_hint(tmp_path, monkeypatch):
-    print("building vco_wide without its row hint")
-    monkeypatch.setattr(block, "load_hints", lambda cell: None)
-    summary = build.build("vco_wide", f"{CASES}/vco_wide.spice", tmp_path / "vco_wide.gds", build_dir=tmp_path)
-    found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
-    assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
-    assert summary["area_um2"] < 2000
 
 
 @pytest.fixture(scope="module")
