@@ -72,11 +72,15 @@ def window(time, *signals, start=0.5):
     return (time[keep],) + tuple(signal[keep] for signal in signals)
 
 
+def peak_to_peak(signal):
+    return signal.max() - signal.min()
+
+
 def swing(clk, supply):
     """Peak-to-peak CLK as a share of the supply at the end."""
     if supply[-1] <= 0:
         raise MeasureError("supply is not positive at the end of the record")
-    return (clk.max() - clk.min()) / supply[-1]
+    return peak_to_peak(clk) / supply[-1]
 
 
 def rising_edges(time, clk, supply):
@@ -171,11 +175,10 @@ def measure_start(folder):
     for record in records:
         time, clk, _, supply, side_a, side_b = read_record(record, START_HEADER)
         _, clk_end, supply_end, end_a, end_b = window(time, clk, supply, side_a, side_b, start=2.0 / 3.0)
-        own = end_a.max() - end_a.min()
-        difference = end_a - end_b
+        own = peak_to_peak(end_a)
         antiphase = None
         if own >= STAGE_SWING_MIN * supply_end[-1]:
-            antiphase = 100.0 * (difference.max() - difference.min()) / own
+            antiphase = 100.0 * peak_to_peak(end_a - end_b) / own
         results.append((record.name, 100.0 * swing(clk_end, supply_end), antiphase,
                         clock_frequency(time, clk, supply)))
     return results
