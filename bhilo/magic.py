@@ -42,7 +42,10 @@ class Drawing:
 def kit_root(kit):
     if kit not in KITS:
         raise MagicError(f"unknown kit {kit!r}; the builder knows {', '.join(KITS)}")
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise MagicError("PDK_ROOT is not set, so the kit can't be found")
+    root = Path(pdk) / kit
     rcfile = root / "libs.tech" / "magic" / f"{kit}.magicrc"
     if not rcfile.is_file():
         raise MagicError(f"kit {kit} has no Magic startup file at {rcfile}")

@@ -43,6 +43,24 @@ def test_wrong_kit(tmp_path):
         magic.draw([NFET], tmp_path, kit="nokit")
 
 
+@pytest.mark.parametrize("value", [None, ""])
+def test_pdk_root_missing(tmp_path, monkeypatch, value):
+    print(f"PDK_ROOT {'unset' if value is None else 'empty'} must fail")
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(magic.MagicError, match="PDK_ROOT is not set"):
+        magic.draw([NFET], tmp_path)
+
+
+def test_pdk_root_without_kit(tmp_path, monkeypatch):
+    print("a PDK_ROOT that holds no sky130A must fail")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(magic.MagicError, match="no Magic startup file"):
+        magic.draw([NFET], tmp_path / "out")
+
+
 def test_wrong_model(tmp_path):
     print("a model the generators don't know must fail")
     with pytest.raises(magic.MagicError, match="magic failed"):
