@@ -1,12 +1,15 @@
-"""Block builder from a netlist"""
+"""Block build from a netlist"""
 
 import argparse
+import dataclasses
 import sys
 import time
 from pathlib import Path
 
-from . import block as blocks
 from . import draw, magic, netlist
+from .block import lay_out
+from .footprint import BlockError, measure
+from .placement import product_hints, read_hints
 
 
 def drawing_of(device):
@@ -19,8 +22,13 @@ def drawing_of(device):
     return magic.Drawing(device.model, finger, device.l, device.nf)
 
 
-def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=None, hints=None, log=print):
-    """Build one block from its netlist and write its GDS; return a summary."""
+def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=True, hints=None, macros=(),
+          log=print):
+    """Build one block from its netlist and write its GDS; return a summary.
+
+    Without hints a product cell takes its row order from bhilo/cells/CELL.py
+    where that exists.
+    """
     start = time.time()
     log(f"[{cell}] reading {netlist_path}")
     circuit = netlist.read(netlist_path, cell)
@@ -41,27 +49,37 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=N
     for name, drawing in drawings.items():
         device_cell = layout.cell(drawing.cell)
         if device_cell is None:
-            raise blocks.BlockError(f"{files[drawing]} holds no cell {drawing.cell}")
-        footprints[name] = blocks.measure(device_cell)
+            raise BlockError(f"{files[drawing]} holds no cell {drawing.cell}")
+        footprints[name] = measure(device_cell)
         drawn = footprints[name].width if footprints[name].kind == "res" else footprints[name].height
         if drawn != draw.nm(drawing.w):
-            raise blocks.BlockError(f"{name}: magic drew a finger {drawn} nm wide, not {drawing.w:g} um")
+            raise BlockError(f"{name}: magic drew a finger {drawn} nm wide, not {drawing.w:g} um")
     if layout.cell(cell) is not None:
-        raise blocks.BlockError(f"block name {cell} clashes with a device cell")
+        raise BlockError(f"block name {cell} clashes with a device cell")
+
+    # copy each macro into the block's layout
+    copied = []
+    for part in macros:
+        if layout.cell(part.footprint.cell.name) is not None:
+            raise BlockError(f"macro cell {part.footprint.cell.name} clashes with a device cell")
+        cell_copy = layout.create_cell(part.footprint.cell.name)
+        cell_copy.copy_tree(part.footprint.cell)
+        copied.append(dataclasses.replace(part, footprint=dataclasses.replace(part.footprint, cell=cell_copy)))
     top = layout.create_cell(cell)
 
     # place, route and label
     log(f"[{cell}] placing and routing")
-    builder = blocks.Builder(circuit, footprints, hints=hints if hints is not None else blocks.load_hints(cell),
-                             log=log)
-    builder.run(top, rings=rings)
+    if hints is None:
+        hints = product_hints(cell)
+    laid = lay_out(top, circuit, footprints, hints=hints, rings=rings, macros=copied)
 
     # write and report
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out_gds))
     bbox = top.dbbox()
-    device_area = sum(fp.extent.width() * fp.extent.height() for fp in footprints.values()) * 1e-6
+    drawn = list(footprints.values()) + [part.footprint for part in copied]
+    device_area = sum(fp.extent.width() * fp.extent.height() for fp in drawn) * 1e-6
     summary = {
         "cell": cell,
         "gds": str(out_gds),
@@ -69,8 +87,9 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=N
         "height_um": bbox.height(),
         "area_um2": bbox.width() * bbox.height(),
         "device_area_um2": device_area,
-        "rows": [f"{row.kind}:{' '.join(d.name for d, _, _ in row.placed)}" for row in builder.rows],
-        "rings": builder.ringed,
+        "rows": [f"{row.kind}:{' '.join(part.name for part, _, _ in row.placed)}" for row in laid.placement.rows],
+        "rings": laid.outer is not None,
+        "layout": laid,
         "seconds": time.time() - start,
     }
     for row in summary["rows"]:
@@ -88,12 +107,13 @@ def main(argv=None):
     parser.add_argument("out_gds")
     parser.add_argument("--build-dir", default="build")
     parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--hints", help="row hint file, a Python module with ROWS (default: bhilo/cells/CELL.py)")
     parser.add_argument("--no-rings", action="store_true", help="leave out the deep n-well and tap rings")
     args = parser.parse_args(argv)
     try:
-        build(args.cell, args.netlist, args.out_gds, args.build_dir, args.kit,
-              rings=False if args.no_rings else None)
-    except (netlist.NetlistError, magic.MagicError, blocks.BlockError) as error:
+        hints = read_hints(args.hints) if args.hints else None
+        build(args.cell, args.netlist, args.out_gds, args.build_dir, args.kit, rings=not args.no_rings, hints=hints)
+    except (netlist.NetlistError, magic.MagicError, BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from bhilo import draw
 from bhilo.layers import CUT_RULES, DRAWING, LABEL, PIN
 
 GRID = 5
@@ -35,6 +36,12 @@ NWELL_OVER_NTAP = 180  # difftap.10
 DNWELL_IN_NWELL = 400  # nwell.5
 DNWELL_PAST_HOLE = 1030  # nwell.6
 DNWELL_MIN = 3000  # dnwell.2
+
+# rings of a block: strap width, via inset on the straps, and the room the
+# block's own wells need before they are grown out to the ring's n-well
+BLOCK_WIDTH = 500
+STRAP_VIA_INSET = 100
+NWELL_SPACE = 1270
 
 
 def _layer(cell, purpose):
@@ -163,3 +170,51 @@ def dnwell_ring(cell, inner, width=MIN_WIDTH, net="VDD", label=True):
     dnwell = nwell.enlarged(-DNWELL_IN_NWELL, -DNWELL_IN_NWELL)
     cell.shapes(_layer(cell, DRAWING["dnwell"])).insert(dnwell)
     return nwell
+
+
+def enclose(top, wells, spines, power, ground, width=BLOCK_WIDTH):
+    """Put a drawn block in a deep n-well ring inside a substrate tap ring; return the outer box.
+
+    wells holds each row's n-well (None for an nfet row) bottom to top, and
+    spines each supply's metal-2 spine, which is run on to its own strap.
+    """
+    met1 = _layer(top, DRAWING["met1"])
+    inner = top.bbox()
+
+    # draw both rings, keeping each one's metal-1 strap
+    before = db.Region(top.shapes(met1))
+    deep = dnwell_ring(top, inner, width=width, net=power, label=True)
+    deep_strap = (db.Region(top.shapes(met1)) - before).bbox()
+    before = db.Region(top.shapes(met1))
+    outer = tap_ring(top, deep, width=width, net=ground, label=True)
+    tap_strap = (db.Region(top.shapes(met1)) - before).bbox()
+
+    # join the pfet rows' wells to the ring's n-well
+    joined = []
+    previous = None
+    for well in wells:
+        if well is not None and previous is not None:
+            joined[-1] = joined[-1] + well
+        elif well is not None:
+            joined.append(well)
+        previous = well
+    hole = deep_strap.enlarged(-width, -width)
+    nwell = _layer(top, DRAWING["nwell"])
+    for well in joined:
+        grown = db.Box(hole.left, well.bottom, hole.right, well.top)
+        if grown.top + NWELL_SPACE > inner.top:
+            grown = db.Box(grown.left, grown.bottom, grown.right, hole.top)
+        if grown.bottom - NWELL_SPACE < inner.bottom:
+            grown = db.Box(grown.left, hole.bottom, grown.right, grown.top)
+        top.shapes(nwell).insert(grown)
+
+    # run the supply spines down and up to their own straps
+    for net, strap in ((power, deep_strap), (ground, tap_strap)):
+        spine = spines[net]
+        reach = db.Box(spine.left, strap.bottom, spine.right, strap.top)
+        draw.rect(top, "met2", reach)
+        for side in (db.Box(strap.left, strap.bottom, strap.right, strap.bottom + width),
+                     db.Box(strap.left, strap.top - width, strap.right, strap.top)):
+            joint = reach & side
+            draw.via(top, "met1", "met2", joint.enlarged(-STRAP_VIA_INSET, -STRAP_VIA_INSET), along="x")
+    return outer

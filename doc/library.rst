@@ -8,37 +8,51 @@ Building a block
 
 ``make`` builds every block that the Makefile lists. To build one alone, run::
 
-    .venv/bin/python -m bhilo.build CELL NETLIST OUT_GDS [--build-dir build] [--no-rings]
+    .venv/bin/python -m bhilo.build CELL NETLIST OUT_GDS [--build-dir build] [--hints FILE] [--no-rings]
 
-For example, ``.venv/bin/python -m bhilo.build pll_vco build/xschem/pll_vco.spice build/gds/pll_vco.gds``. The builder prints its progress and, at the end, the block's bounding box against the summed area of its drawn devices (each device's own footprint as Magic draws it). Intermediate files (the Magic script, each device's ``.mag`` and GDS) go to ``build/CELL/``.
+For example, ``.venv/bin/python -m bhilo.build pll_vco build/xschem/pll_vco.spice build/gds/pll_vco.gds``. The build prints its progress and, at the end, the block's bounding box against the summed area of its drawn devices (each device's own footprint as Magic draws it). Intermediate files (the Magic script, each device's ``.mag`` and GDS) go to ``build/CELL/``.
+
+From Python, ``bhilo.build.build(cell, netlist, gds)`` does the same and returns a summary whose ``layout`` entry holds the result of every phase below.
 
 How a block is drawn
 --------------------
 
+Each phase is a module that takes the result of the phase before it and returns its own, so you can run or test any phase alone.
+
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 18 82
 
-   * - Step
-     - What is drawn
+   * - Phase
+     - What it does
    * - Netlist
      - ``bhilo.netlist.read`` returns the subcircuit's ports and each device by instance name with its model, nets, W, L and fingers. Only sky130_fd_pr models are accepted, and a device with ``m`` or ``mult`` other than 1 is refused, because a repeated device is drawn as its own instance.
    * - Devices
-     - ``bhilo.magic.draw`` writes one Tcl script that draws each distinct device once with ``magic::gencell``, with no guard ring and gate contacts on one side, and runs one Magic process for the block.
-   * - Rows
-     - nfets are placed in rows with their gates up and pfets in mirrored rows with their gates down. Each row has its own tap strip and a wide metal-1 rail (VSS under nfets, VDD over pfets), so every device is tapped within the latch-up distance.
-   * - Pairs
-     - An nfet and the pfet above it that share gate and drain (one inverter) are placed in one column. Their gates join in metal 1 and their drains in metal 2 across the gap between the rows, so a ring node needs no long track.
-   * - Signals
-     - Every other signal net runs on a metal-3 track in its row's channel, reached by metal-2 stubs from the device terminals. A net that spans rows is joined by a metal-4 column.
-   * - Supplies
-     - Metal-2 supply lines run down the sides (VSS on the left, VDD on the right) and join the rails and ring straps.
+     - ``bhilo.magic.draw`` writes one Tcl script that draws each distinct device once with ``magic::gencell``, with no guard ring and gate contacts on one side, and runs one Magic process for the block. ``PDK_ROOT`` must be set.
+   * - Footprints
+     - ``bhilo.footprint.measure`` puts each drawn device in its row frame (diffusion corner at the origin, gates above) and names its pins: the source and drain columns from the left, the gate pads, or a resistor's two heads. ``bhilo.footprint.macro`` does the same for a drawn macro whose named pins you give.
+   * - Placement
+     - ``bhilo.placement.place`` finds the supplies from the bodies, puts nfets in rows with their gates up and pfets in mirrored rows with their gates down, orders each row, and places each inverter (an nfet and the pfet above it that share gate and drain) in one column.
+   * - Channel routing
+     - ``bhilo.channel.route`` gives each signal net a metal-3 track in its row's channel, reached by metal-2 stubs, lifts unpaired ring drains onto their net's track, joins a net that spans rows by one metal-4 column, runs each signal port's track to the nearer side and stacks the rows.
+   * - Artwork
+     - ``bhilo.artwork.draw_block`` draws the device instances, each row's tap strip and wide metal-1 rail (VSS under nfets, VDD over pfets), wells and implants, gate bars, stubs and tracks, the metal-2 supply spines down the sides (VSS left, VDD right), the metal-4 columns and each inverter pair's metal-1 gate strap and metal-2 drain riser, and fills notches between near via pads.
    * - Rings
-     - ``bhilo.rings.dnwell_ring`` draws a deep n-well under the block with an n-well ring and n+ tap strapped to VDD. ``bhilo.rings.tap_ring`` draws the p+ substrate ring around it, strapped to VSS. Each ring is one closed loop on every layer it uses.
+     - ``bhilo.rings.enclose`` draws a deep n-well under the block with an n-well ring and n+ tap strapped to VDD, and the p+ substrate ring around it strapped to VSS, joins the pfet rows' wells to the ring's n-well and runs each spine to its strap. Each ring is one closed loop on every layer it uses.
    * - Ports
-     - Signal ports run out on metal 3 to the edge and are labelled there. VDD and VSS are labelled on the ring straps.
+     - ``bhilo.ports.label_ports`` runs signal ports out on metal 3 to the edge and labels them there. VDD and VSS are labelled on the ring straps, or on the spines of a block built with ``--no-rings``.
 
-A block may have a placement hint, ``bhilo/cells/CELL.py``, whose ``ROWS`` list gives the device order of each row from the bottom up. Without it, the builder orders the devices to keep nets short.
+``bhilo.block.lay_out`` runs the phases from placement to ports in one call.
+
+Row hints
+---------
+
+A product block may have a row hint, ``bhilo/cells/CELL.py``, whose ``ROWS`` list gives the device order of each row from the bottom up. The build reads it unless you pass other hints. A hint for any other block (a test case, for example) lives beside its netlist, and you pass it with ``--hints FILE`` or ``bhilo.placement.read_hints``. Without a hint, the placement orders the devices to keep nets short and cuts long rows into stacked pairs.
+
+Macros
+------
+
+A macro is a drawn cell that the placement treats as one wide device, for example a ring that its own generator draws. Make its footprint with ``bhilo.footprint.macro(cell, pins)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side and draw nothing on metal 3 or above, where the channel's tracks may cross it.
 
 Ring sizes
 ----------

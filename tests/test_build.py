@@ -1,13 +1,17 @@
-"""Block builder tests"""
+"""Block build tests"""
 
 import klayout.db as db
 import pytest
 
-from bhilo import block, build, draw, magic, netlist
+from bhilo import build, draw, magic, netlist
+from bhilo.artwork import STRAP
+from bhilo.footprint import BAR_HEIGHT, BlockError, macro
 from bhilo.layers import DRAWING, LABEL, PIN
+from bhilo.placement import Macro, read_hints
 
 CASES = "tests/cases"
 RING3_PORTS = ["VDD", "VSS", "IBIAS", "VCTRL", "OUT"]
+PLL_VCO = "build/xschem/pll_vco.spice"
 
 
 def labelled_ports(path, cell):
@@ -93,7 +97,8 @@ def test_command_line(tmp_path, capsys):
 
 def test_command_line_error(tmp_path, capsys):
     print("a missing netlist fails the command")
-    code = build.main(["ring3", str(tmp_path / "none.spice"), str(tmp_path / "out.gds")])
+    code = build.main(["ring3", str(tmp_path / "none.spice"), str(tmp_path / "out.gds"),
+                       "--build-dir", str(tmp_path / "build")])
     assert code == 1
     assert "no netlist" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
@@ -123,7 +128,7 @@ def test_body_on_wrong_net(tmp_path):
     print("nfet bodies on two nets must fail")
     source = open(f"{CASES}/ring3.spice").read().replace("XMB IBIAS IBIAS VSS VSS", "XMB IBIAS IBIAS VSS OUT")
     (tmp_path / "bad.spice").write_text(source)
-    with pytest.raises(block.BlockError, match="bodies are on several nets"):
+    with pytest.raises(BlockError, match="bodies are on several nets"):
         build.build("ring3", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
 
 
@@ -135,7 +140,7 @@ def test_body_on_wrong_net(tmp_path):
 ])
 def test_bad_hints(tmp_path, hints, message):
     print(f"a row hint that is wrong must fail: {message}")
-    with pytest.raises(block.BlockError, match=message):
+    with pytest.raises(BlockError, match=message):
         build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, hints=hints,
                     rings=False)
 
@@ -152,35 +157,6 @@ def test_hints_set_the_rows(tmp_path):
     assert summary["rows"] == ["p:XMP3 XMP2 XMP1 XMH", "n:XMB XMN1 XMS1 XMN2 XMS2 XMN3 XMS3"]
 
 
-def pin(limit, kind):
-    return block.Pin("A", kind, 0, 0, 0, limit, "XM1")
-
-
-@pytest.mark.parametrize("limits", [(1000, 2000), (2000, 1000)])
-def test_track_limits_both_orders(limits):
-    print(f"a track obeys the tightest of its pins, pins in order {limits}")
-    gate = block.Track("A", "g", 0, [pin(limit, "g") for limit in limits])
-    assert not gate.fits(1999) and gate.fits(2000)
-    drain = block.Track("A", "sd", 0, [pin(limit, "sd") for limit in limits])
-    assert drain.fits(1000) and not drain.fits(1001)
-
-
-def test_track_minimum_length():
-    print("a track of one pin still meets met3's minimum area")
-    track = block.Track("A", "g", 0, [pin(0, "g")])
-    left, right = track.span()
-    assert (right - left) * block.TRACK >= 240000
-
-
-def test_measure_refuses_a_cell_without_diffusion():
-    print("a device cell with no diffusion must fail")
-    layout = draw.new_layout()
-    cell = layout.create_cell("empty")
-    draw.rect(cell, "met1", (0, 0, 500, 500))
-    with pytest.raises(block.BlockError, match="no diffusion"):
-        block.measure(cell)
-
-
 def test_resistors(tmp_path):
     print("building ring3r, with one resistor on the ground rail and one between signals")
     summary = build.build("ring3r", f"{CASES}/ring3r.spice", tmp_path / "ring3r.gds", build_dir=tmp_path)
@@ -195,31 +171,36 @@ def test_resistor_body_off_ground(tmp_path):
     print("a resistor body on the supply must fail")
     source = open(f"{CASES}/ring3r.spice").read().replace("XR1 NR VSS VSS", "XR1 NR VSS VDD")
     (tmp_path / "bad.spice").write_text(source)
-    with pytest.raises(block.BlockError, match="resistor body"):
+    with pytest.raises(BlockError, match="resistor body"):
         build.build("ring3r", tmp_path / "bad.spice", tmp_path / "out.gds", build_dir=tmp_path)
 
 
-def test_vco_sized_block_in_pairs(tmp_path, monkeypatch):
-    print("building vco5 without its row hint, 27 devices, which splits into interleaved row pairs")
-    monkeypatch.setattr(block, "load_hints", lambda cell: None)
+def test_command_line_hints(tmp_path, capsys):
+    print("running python -m bhilo.build with the vco5 row hint file")
+    code = build.main(["vco5", f"{CASES}/vco5.spice", str(tmp_path / "out.gds"), "--build-dir", str(tmp_path),
+                       "--hints", f"{CASES}/vco5.py", "--no-rings"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "row n:XMB XMV XNS3" in output
+
+
+def test_command_line_missing_hints(tmp_path, capsys):
+    print("a missing row hint file fails the command")
+    code = build.main(["vco5", f"{CASES}/vco5.spice", str(tmp_path / "out.gds"), "--build-dir", str(tmp_path),
+                       "--hints", str(tmp_path / "none.py")])
+    assert code == 1
+    assert "no row hint" in capsys.readouterr().err
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_vco_sized_block_in_pairs(tmp_path):
+    print("building vco5 without a row hint, 27 devices, which splits into interleaved row pairs")
     summary = build.build("vco5", f"{CASES}/vco5.spice", tmp_path / "vco5.gds", build_dir=tmp_path)
     kinds = [row[0] for row in summary["rows"]]
     assert kinds == ["n", "p"] * (len(kinds) // 2) and len(kinds) >= 4
     found = labelled_ports(tmp_path / "vco5.gds", "vco5")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 2500
-
-
-def test_rings_required_but_missing(tmp_path, monkeypatch):
-    print("rings asked for while bhilo.rings can't be imported must fail")
-    monkeypatch.setitem(__import__("sys").modules, "bhilo.rings", None)
-    with pytest.raises(block.BlockError, match="rings.py is not there"):
-        build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path, rings=True)
-    messages = []
-    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "out.gds", build_dir=tmp_path,
-                          log=messages.append)
-    assert summary["rings"] is False
-    assert any("without rings" in message for message in messages)
 
 
 def test_supplies_off_the_rails(tmp_path):
@@ -229,214 +210,179 @@ def test_supplies_off_the_rails(tmp_path):
     assert {"VDD", "VSS", "A", "Y"} <= set(found)
 
 
-def build_keeping_builder(name, tmp_path, monkeypatch, log=print):
-    """Build a test case and return its summary with the builder that placed it."""
-    builders = []
-    run = block.Builder.run
-
-    def keep(self, top, rings=None):
-        builders.append(self)
-        return run(self, top, rings)
-
-    monkeypatch.setattr(block.Builder, "run", keep)
-    summary = build.build(name, f"{CASES}/{name}.spice", tmp_path / f"{name}.gds", build_dir=tmp_path, log=log)
-    return summary, builders[0]
+def build_with_hint(name, tmp_path, log=print):
+    """Build a builder case with the row hint beside its netlist."""
+    print(f"building {name} with the row hint {CASES}/{name}.py")
+    return build.build(name, f"{CASES}/{name}.spice", tmp_path / f"{name}.gds", build_dir=tmp_path,
+                       hints=read_hints(f"{CASES}/{name}.py"), log=log)
 
 
-def test_vco5_hint_pairs_the_ring(tmp_path, monkeypatch):
-    print("building vco5 from bhilo/cells/vco5.py, with each ring stage an aligned pair")
+def test_vco5_hint_pairs_the_ring(tmp_path):
     messages = []
-    summary, builder = build_keeping_builder("vco5", tmp_path, monkeypatch, log=messages.append)
+    summary = build_with_hint("vco5", tmp_path, log=messages.append)
+    placement, routing = summary["layout"].placement, summary["layout"].routing
     assert [row[0] for row in summary["rows"]] == ["n", "p"]
     assert summary["area_um2"] < 2500
     assert any("bounding box" in message and "summed device area" in message for message in messages)
-    print(f"pairs {builder.pairs}, met4 columns {sorted(builder.jumpers)}")
-    assert builder.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1", "XNO2": "XPO2"}
-    assert not {"N1", "N2", "N3", "N4", "N5"} & set(builder.jumpers)
+    print(f"pairs {placement.pairs}, met4 columns {sorted(routing.jumpers)}")
+    assert placement.pairs == {f"XN{stage}": f"XP{stage}" for stage in range(1, 6)} | {"XNO1": "XPO1",
+                                                                                       "XNO2": "XPO2"}
+    assert not {"N1", "N2", "N3", "N4", "N5"} & set(routing.jumpers)
 
 
-def footprint(columns, gate_x=465):
-    pads = [db.Box(gate_x - 155, 1205, gate_x + 155, 1435)]
-    return block.Footprint(None, db.Trans(), 930, 1000, columns, pads, db.Box(0, 0, 930, 1500), None)
-
-
-def device(name, kind, drain, gate):
-    return netlist.Device(name, "model", kind, {"d": drain, "g": gate, "s": "VSS" if kind == "n" else "VDD",
-                                                "b": "VSS" if kind == "n" else "VDD"}, 1.0, 0.35, 1)
-
-
-@pytest.mark.parametrize("gates", [("A", "A"), ("A", "B")])
-def test_pairs_need_the_same_gate(gates):
-    print(f"an nfet and pfet with gates {gates} pair only on equal nets")
-    columns = [db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)]
-    devices = {"XN": device("XN", "n", "Y", gates[0]), "XP": device("XP", "p", "Y", gates[1])}
-    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
-    builder = block.Builder(circuit, {"XN": footprint(columns), "XP": footprint(columns)},
-                            hints=[["XN"], ["XP"]], log=lambda message: None)
-    builder.assign_rows()
-    builder.order()
-    assert builder.pairs == ({"XN": "XP"} if gates[0] == gates[1] else {})
-
-
-def test_no_pair_when_the_drain_is_off_the_riser():
-    print("a drain column that the riser misses gives no pair")
-    columns = [db.Box(30, 0, 260, 1000), db.Box(1670, 0, 1900, 1000)]
-    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
-    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
-    builder = block.Builder(circuit, {"XN": footprint(columns), "XP": footprint(columns)},
-                            hints=[["XN"], ["XP"]], log=lambda message: None)
-    builder.assign_rows()
-    builder.order()
-    assert builder.pairs == {}
-
-
-def test_vco_odd_hint_keeps_ring_nodes_in_one_row(tmp_path, monkeypatch):
-    print("building vco_odd from bhilo/cells/vco_odd.py, with nf=2 pfets paired over nf=1 nfets")
-    summary, builder = build_keeping_builder("vco_odd", tmp_path, monkeypatch)
+def test_vco_odd_hint_keeps_ring_nodes_in_one_row(tmp_path):
+    print("vco_odd pairs its nf=2 pfets over nf=1 nfets")
+    summary = build_with_hint("vco_odd", tmp_path)
+    placement, routing = summary["layout"].placement, summary["layout"].routing
     found = labelled_ports(tmp_path / "vco_odd.gds", "vco_odd")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 2500
     stages = {f"XMN{side}{stage}": f"XMP{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
-    assert stages.items() <= builder.pairs.items()
+    assert stages.items() <= placement.pairs.items()
     ring = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
-    print(f"met4 columns {sorted(builder.jumpers)}")
-    assert not {"ra1", "rb1", "ra2", "rb2"} & set(builder.jumpers)
+    print(f"met4 columns {sorted(routing.jumpers)}")
+    assert not {"ra1", "rb1", "ra2", "rb2"} & set(routing.jumpers)
     for net in sorted(ring):
-        tracks = [track for row in builder.rows for track in row.tracks if track.net == net]
+        tracks = [track for channel in routing.channels for track in channel.tracks if track.net == net]
         print(f"{net}: {len(tracks)} tracks, kinds {[track.kind for track in tracks]}")
         assert all(track.kind == "g" for track in tracks)
 
 
 @pytest.mark.parametrize("name, area_limit", [("vco_odd", 2500), ("vco_wide", 2000)])
-def test_vco_without_hint(tmp_path, monkeypatch, name, area_limit):
-    print(f"building {name} without its row hint")
-    monkeypatch.setattr(block, "load_hints", lambda cell: None)
+def test_vco_without_hint(tmp_path, name, area_limit):
+    print(f"building {name} without a row hint")
     summary = build.build(name, f"{CASES}/{name}.spice", tmp_path / f"{name}.gds", build_dir=tmp_path)
     found = labelled_ports(tmp_path / f"{name}.gds", name)
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < area_limit
 
 
-@pytest.mark.parametrize("upper_columns, paired", [
-    ([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000), db.Box(1310, 0, 1540, 1000)], True),
-    ([db.Box(30, 0, 260, 1000), db.Box(1310, 0, 1540, 1000)], False),
-])
-def test_pair_with_other_finger_count(upper_columns, paired):
-    print(f"an nf=1 nfet under a pfet with columns {[(b.left, b.right) for b in upper_columns]}")
-    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
-    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
-    upper = footprint(upper_columns)
-    upper.pads = [db.Box(310, 1205, 620, 1435), db.Box(950, 1205, 1260, 1435)]
-    builder = block.Builder(circuit, {"XN": footprint(upper_columns[:1] + [db.Box(670, 0, 900, 1000)]),
-                                      "XP": upper}, hints=[["XN"], ["XP"]], log=lambda message: None)
-    builder.assign_rows()
-    builder.order()
-    assert builder.pairs == ({"XN": "XP"} if paired else {})
-
-
-TWO_FINGERS = [db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000), db.Box(1310, 0, 1540, 1000)]
-TWO_PADS = [db.Box(310, 1205, 620, 1435), db.Box(950, 1205, 1260, 1435)]
-
-
-@pytest.mark.parametrize("drain, riser", [
-    (db.Box(670, 0, 900, 1000), 735),
-    (db.Box(735, 0, 900, 1000), 735),
-    (db.Box(740, 0, 900, 1000), None),
-])
-def test_riser_left_of_an_even_finger_gate(drain, riser):
-    print(f"nf=2 device with its drain column at {drain.left}..{drain.right}, gate at 1105")
-    fp = footprint([TWO_FINGERS[0], drain, TWO_FINGERS[2]])
-    fp.pads = list(TWO_PADS)
-    assert fp.riser == riser
-
-
-def test_riser_right_of_a_single_gate():
-    print("nf=1 device keeps its riser right of the gate")
-    assert footprint([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)]).riser == 835
-
-
-def test_riser_missing_on_a_resistor():
-    fp = footprint([db.Box(30, 0, 260, 1000), db.Box(670, 0, 900, 1000)])
-    fp.kind = "res"
-    assert fp.riser is None
-
-
-def test_two_finger_inverters_pair():
-    print("nf=2 nfet under an nf=2 pfet pairs on the left riser")
-    devices = {"XN": device("XN", "n", "Y", "A"), "XP": device("XP", "p", "Y", "A")}
-    circuit = netlist.Block("cell", ["VDD", "VSS"], devices)
-    footprints = {}
-    for name in devices:
-        footprints[name] = footprint(list(TWO_FINGERS))
-        footprints[name].pads = list(TWO_PADS)
-    builder = block.Builder(circuit, footprints, hints=[["XN"], ["XP"]], log=lambda message: None)
-    builder.assign_rows()
-    builder.order()
-    assert builder.pairs == {"XN": "XP"}
-
-
-@pytest.mark.parametrize("gap, filled", [(120, True), (130, True), (140, False), (200, False)])
-def test_close_notches_between_near_pads(gap, filled):
-    print(f"two met2 pads {gap} nm apart on a 140 nm riser")
-    layout = db.Layout()
-    top = layout.create_cell("notch")
-    draw.rect(top, "met2", db.Box(0, 0, 260, 320))
-    draw.rect(top, "met2", db.Box(-10, 320 + gap, 270, 690 + gap))
-    draw.rect(top, "met2", db.Box(60, 160, 200, 2000))
-    builder = type("Drawn", (), {"top": top})()
-    block.Builder.close_notches(builder)
-    metal = db.Region(top.shapes(draw.layer(layout, "met2"))).merged()
-    notches = metal.notch_check(140, False, db.Metrics.Projection)
-    assert notches.is_empty()
-    added = len(list(top.shapes(draw.layer(layout, "met2")).each())) - 3
-    assert (added > 0) == filled
-
-
-def test_vco_wide_hint_pairs_every_ring_inverter(tmp_path, monkeypatch):
-    print("building vco_wide from bhilo/cells/vco_wide.py, every ring device in an inverter pair")
-    summary, builder = build_keeping_builder("vco_wide", tmp_path, monkeypatch)
+def test_vco_wide_hint_pairs_every_ring_inverter(tmp_path):
+    summary = build_with_hint("vco_wide", tmp_path)
+    placement = summary["layout"].placement
     found = labelled_ports(tmp_path / "vco_wide.gds", "vco_wide")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert summary["area_um2"] < 1500
     wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
               for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
-    print(f"{len(builder.pairs)} pairs")
-    assert wanted.items() <= builder.pairs.items()
-
+    print(f"{len(placement.pairs)} pairs")
+    assert wanted.items() <= placement.pairs.items()
 
 
 @pytest.fixture(scope="module")
 def pll_vco(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pll_vco")
-    print("building pll_vco from bhilo/cells/pll_vco.py")
-    with pytest.MonkeyPatch.context() as monkeypatch:
-        summary, builder = build_keeping_builder("pll_vco", folder, monkeypatch)
-    return folder, summary, builder
+    print(f"building pll_vco from {PLL_VCO} and bhilo/cells/pll_vco.py")
+    summary = build.build("pll_vco", PLL_VCO, folder / "pll_vco.gds", build_dir=folder)
+    return folder, summary
 
 
 def test_pll_vco_hint_pairs_every_ring_inverter(pll_vco):
-    folder, summary, builder = pll_vco
+    folder, summary = pll_vco
+    placement = summary["layout"].placement
     found = labelled_ports(folder / "pll_vco.gds", "pll_vco")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert [row[0] for row in summary["rows"]] == ["n", "n", "p", "p"]
     assert summary["area_um2"] < 1300
     wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
               for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
-    print(f"{len(builder.pairs)} pairs")
-    assert wanted.items() <= builder.pairs.items()
+    print(f"{len(placement.pairs)} pairs")
+    assert wanted.items() <= placement.pairs.items()
 
 
 def test_pll_vco_gate_straps_are_narrow(pll_vco):
-    folder, _, builder = pll_vco
+    folder, summary = pll_vco
+    laid = summary["layout"]
     layout = db.Layout()
     layout.read(str(folder / "pll_vco.gds"))
     top = layout.cell("pll_vco")
     met1 = [shape.box for shape in top.shapes(layout.layer(*DRAWING["met1"])).each() if shape.is_box()]
-    where = {device.name: (fp, x) for row in builder.rows for device, fp, x in row.placed}
-    for name in builder.pairs:
+    where = {part.name: (fp, x) for row in laid.placement.rows for part, fp, x in row.placed}
+    for name in laid.placement.pairs:
         fp, x = where[name]
         centre = x + fp.gate.x
-        straps = [b for b in met1 if b.left == centre - block.STRAP // 2 and b.right == centre + block.STRAP // 2
-                  and b.height() > block.BAR_HEIGHT]
-        print(f"{name}: {len(straps)} strap {block.STRAP} nm wide at x = {centre}")
+        straps = [b for b in met1 if b.left == centre - STRAP // 2 and b.right == centre + STRAP // 2
+                  and b.height() > BAR_HEIGHT]
+        print(f"{name}: {len(straps)} strap {STRAP} nm wide at x = {centre}")
         assert len(straps) == 1
+
+
+def label_points(path, cell):
+    """Each label of the top cell with its layer and position."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    points = {}
+    for metal, (number, datatype) in LABEL.items():
+        for shape in top.shapes(layout.layer(number, datatype)).each():
+            if shape.is_text():
+                points[shape.text.string] = (metal, shape.text.trans.disp.x, shape.text.trans.disp.y)
+    return points
+
+
+def probe_nets(path, cell, points):
+    """Net number of each (metal, x, y) in the flattened block, joined through li1 to met4 and their cuts."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    top.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = {name: extractor.make_layer(layout.layer(*DRAWING[name]), name)
+              for name in ("li1", "met1", "met2", "met3", "met4")}
+    for metal in metals.values():
+        extractor.connect(metal)
+    for cut, lower, upper in (("mcon", "li1", "met1"), ("via1", "met1", "met2"), ("via2", "met2", "met3"),
+                              ("via3", "met3", "met4")):
+        layer = extractor.make_layer(layout.layer(*DRAWING[cut]), cut)
+        extractor.connect(layer)
+        extractor.connect(metals[lower], layer)
+        extractor.connect(layer, metals[upper])
+    extractor.extract_netlist()
+    found = []
+    for metal, x, y in points:
+        net = extractor.probe_net(metals[metal], db.DPoint(x * 0.001, y * 0.001))
+        assert net is not None, f"no {metal} at {x}, {y}"
+        found.append(net.cluster_id)
+    return found
+
+
+def test_macro_placed_and_reached(tmp_path):
+    print("building ring3 with a drawn macro whose pins A (met1) and B (met2) join VCTRL and OUT")
+    layout = draw.new_layout()
+    cell = layout.create_cell("plate")
+    draw.rect(cell, "met1", (0, 600, 400, 900))
+    draw.rect(cell, "met2", (1400, 600, 1800, 900))
+    draw.rect(cell, "met1", (700, 100, 1100, 400))
+    draw.rect(cell, "prbndry", (0, 0, 2000, 1000))
+    pins = {"A": ("met1", db.Box(0, 600, 400, 900)), "B": ("met2", db.Box(1400, 600, 1800, 900))}
+    part = Macro("XPLATE", "n", {"A": "VCTRL", "B": "OUT"}, macro(cell, pins))
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "ring3.gds", build_dir=tmp_path,
+                          macros=[part])
+    laid = summary["layout"]
+    assert "XPLATE" in " ".join(row for row in summary["rows"] if row.startswith("n:"))
+
+    # find the macro's pins and inner plate in the block
+    (channel, fp, x), = [(channel, fp, x) for channel in laid.routing.channels
+                         for placed, fp, x in channel.row.placed if placed.name == "XPLATE"]
+    trans = channel.trans() * db.Trans(x, 0) * fp.shift
+    centres = {name: trans * box.center() for name, (_, box) in pins.items()}
+    inner = trans * db.Point(900, 250)
+    labels = label_points(tmp_path / "ring3.gds", "ring3")
+    print(f"macro at x = {x} in row {channel.index}, pins at {centres}, labels {labels}")
+    nets = probe_nets(tmp_path / "ring3.gds", "ring3", [
+        ("met1", centres["A"].x, centres["A"].y), ("met2", centres["B"].x, centres["B"].y),
+        ("met1", inner.x, inner.y), labels["VCTRL"], labels["OUT"], labels["IBIAS"]])
+    pin_a, pin_b, plate, vctrl, out, ibias = nets
+    assert pin_a == vctrl and pin_b == out
+    assert len({pin_a, pin_b, ibias}) == 3
+    assert plate not in (vctrl, out, ibias)
+
+
+def test_macro_named_like_a_device(tmp_path):
+    print("a macro with a device's instance name must fail")
+    layout = draw.new_layout()
+    cell = layout.create_cell("plate")
+    draw.rect(cell, "met1", (0, 0, 400, 400))
+    part = Macro("XMB", "n", {"A": "VCTRL"}, macro(cell, {"A": ("met1", db.Box(0, 0, 400, 400))}))
+    with pytest.raises(BlockError, match="has the name of a device"):
+        build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "ring3.gds", build_dir=tmp_path, macros=[part])

@@ -1,4 +1,4 @@
-"""Row placement of vco_odd"""
+"""Row hint of the vco_odd builder case"""
 
 # The bias nfets sit in their own row under the ring. Each ring stage is a
 # group of columns, its main inverters paired with the pfets above and its

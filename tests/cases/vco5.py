@@ -1,4 +1,4 @@
-"""Row placement of vco5"""
+"""Row hint of the vco5 builder case"""
 
 # The ring's signal devices sit side by side in the folded order 1, 5, 2, 4, 3,
 # so that each ring node runs at most two stages. The bias and starving devices

@@ -1,4 +1,4 @@
-"""Row placement of vco_wide"""
+"""Row hint of the vco_wide builder case"""
 
 
 # The bias devices and the two foot nfets take the bottom row, the bias pfets
