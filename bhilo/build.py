@@ -50,7 +50,7 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=T
         device_cell = layout.cell(drawing.cell)
         if device_cell is None:
             raise BlockError(f"{files[drawing]} holds no cell {drawing.cell}")
-        footprints[name] = measure(device_cell)
+        footprints[name] = measure(device_cell, None if circuit.devices[name].kind == "r" else drawing.nf)
         drawn = footprints[name].width if footprints[name].kind == "res" else footprints[name].height
         if drawn != draw.nm(drawing.w):
             raise BlockError(f"{name}: magic drew a finger {drawn} nm wide, not {drawing.w:g} um")

@@ -127,12 +127,13 @@ class Footprint:
         return self.gate.y
 
 
-def measure(cell):
+def measure(cell, fingers=None):
     """Footprint of a device cell from Magic's generator.
 
-    The generator draws every source and drain as a metal-1 column over the
-    diffusion and the gate contacts as metal-1 pads above it, with sources and
-    drains alternating from the left, so each shape is named once here.
+    The generator draws a transistor of N fingers as N + 1 metal-1 columns
+    over the diffusion, sources and drains alternating from the left, and N
+    gate pads above it, so each shape is named once here. Where fingers is
+    given, any other count of columns or pads is refused.
     """
     layout = cell.layout()
 
@@ -165,6 +166,9 @@ def measure(cell):
     pads = sorted((b for b in metal if b.bottom >= height), key=lambda b: b.left)
     if len(columns) < 2 or not pads:
         raise BlockError(f"device cell {cell.name} has {len(columns)} columns and {len(pads)} gate pads")
+    if fingers is not None and (len(columns), len(pads)) != (fingers + 1, fingers):
+        raise BlockError(f"device cell {cell.name} has {len(columns)} columns and {len(pads)} gate pads, "
+                         f"not {fingers + 1} and {fingers} for {fingers} fingers")
     pins = [Pin("s" if index % 2 == 0 else "d", "met1", column) for index, column in enumerate(columns)]
     pins += [Pin("g", "met1", pad) for pad in pads]
     nwell = shapes("nwell").bbox()

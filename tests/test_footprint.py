@@ -7,6 +7,9 @@ from bhilo import draw
 from bhilo.footprint import BlockError, macro, measure
 from fakes import TWO_FINGERS, TWO_PADS, footprint
 
+# keep every layout alive while its cell is in use
+LAYOUTS = []
+
 
 def test_measure_refuses_a_cell_without_diffusion():
     print("a device cell with no diffusion must fail")
@@ -17,18 +20,30 @@ def test_measure_refuses_a_cell_without_diffusion():
         measure(cell)
 
 
-def test_measure_names_every_pin():
-    print("a two-finger device gives source, drain, source and two gate pads")
+def two_finger_cell(columns=TWO_FINGERS):
     layout = draw.new_layout()
+    LAYOUTS.append(layout)
     cell = layout.create_cell("device")
     draw.rect(cell, "diff", (0, 0, 1570, 1000))
-    for column in TWO_FINGERS:
+    for column in columns:
         draw.rect(cell, "met1", column)
     for pad in TWO_PADS:
         draw.rect(cell, "met1", pad)
-    fp = measure(cell)
+    return cell
+
+
+def test_measure_names_every_pin():
+    print("a two-finger device gives source, drain, source and two gate pads")
+    fp = measure(two_finger_cell(), fingers=2)
     assert [pin.terminal for pin in fp.pins] == ["s", "d", "s", "g", "g"]
     assert fp.columns == TWO_FINGERS and fp.pads == TWO_PADS
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_measure_refuses_another_finger_count(fingers):
+    print(f"a two-finger drawing read as {fingers} fingers must fail")
+    with pytest.raises(BlockError, match=f"for {fingers} fingers"):
+        measure(two_finger_cell(), fingers=fingers)
 
 
 @pytest.mark.parametrize("drain, riser", [
@@ -50,10 +65,6 @@ def test_riser_right_of_a_single_gate():
 def test_riser_missing_on_a_resistor():
     print("a resistor has no riser")
     assert footprint([db.Box(30, 0, 260, 1000)], kind="res").riser is None
-
-
-# keep every layout alive while its cell is in use
-LAYOUTS = []
 
 
 def macro_cell(layers=("met1",)):
