@@ -121,9 +121,14 @@ def clock_frequency(time, clk, supply):
 
 
 def lock_point(curve, target):
-    """VCTRL and Kvco (GHz/V) where a rising tuning curve first reaches the target in MHz."""
-    points = sorted((volts, mhz) for volts, mhz in curve if mhz is not None)
+    """VCTRL and Kvco (GHz/V) where a rising tuning curve first reaches the target in MHz.
+
+    Neighbours are paired on the whole curve, so a segment that ends at a point
+    without a value is skipped rather than bridged across the stalled point."""
+    points = sorted(curve, key=lambda point: point[0])
     for (v1, f1), (v2, f2) in zip(points, points[1:]):
+        if f1 is None or f2 is None:
+            continue
         if f1 <= target < f2:
             slope = (f2 - f1) / (v2 - v1)
             return v1 + (target - f1) / slope, slope / 1000.0

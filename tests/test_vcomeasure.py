@@ -86,9 +86,20 @@ def test_lock_point_interpolates_rising_curve():
     assert kvco == pytest.approx(2.0)
 
 
-def test_lock_point_skips_points_without_value():
-    print("a stalled point is not bracketed")
-    assert vcomeasure.lock_point([(0.4, None), (0.5, 700.0), (0.6, 900.0)], 640.0) is None
+def test_lock_point_does_not_bridge_a_stalled_point():
+    print("a stalled point between two valued points leaves no lock point")
+    assert vcomeasure.lock_point([(0.4, 500.0), (0.5, None), (0.6, 900.0)], 640.0) is None
+
+
+@pytest.mark.parametrize("curve", [
+    [(0.3, None), (0.4, 500.0), (0.5, 700.0), (0.6, None)],
+    [(0.6, None), (0.5, 700.0), (0.4, 500.0), (0.3, None)],
+])
+def test_lock_point_beside_stalled_points(curve):
+    print(f"lock point on a valued segment between stalled ends, first point {curve[0]}")
+    volts, kvco = vcomeasure.lock_point(curve, 640.0)
+    assert volts == pytest.approx(0.47)
+    assert kvco == pytest.approx(2.0)
 
 
 def test_lock_point_takes_segment_of_target_in_either_order():
