@@ -28,6 +28,10 @@ LOCK_POINTS = {"n16": 640.0, "n24": 960.0}
 
 HEADER = ["time", "v(clk)", "v(vctrl)", "v(vdd)"]
 
+# start benches, named as the decks name their records
+START_KINDS = ("ramp", "equal")
+START_POINTS = ["0.2", "1.0"]
+
 # ra3 must swing this share of VDD before its antiphase share is read
 STAGE_SWING_MIN = 0.1
 
@@ -167,25 +171,37 @@ def measure_tuning(folder):
     return figures, table, supply_end
 
 
-def measure_start(folder):
-    """CLK swing, antiphase share and CLK frequency of each start_* record of a run folder.
+def start_records(folder, kind):
+    """Paths of the start records that the bench of the given kind writes, all of them present."""
+    folder = Path(folder)
+    expected = [f"start_{kind}_{point}" for point in START_POINTS]
+    present = {path.name for path in folder.glob("start_*")}
+    missing = [name for name in expected if name not in present]
+    if missing:
+        raise MeasureError(f"{folder}: no record {' '.join(missing)}")
+    foreign = sorted(present - set(expected))
+    if foreign:
+        raise MeasureError(f"{folder}: record {' '.join(foreign)} is not one of the {kind} bench")
+    return [folder / name for name in expected]
+
+
+def measure_start(folder, kind):
+    """CLK swing, antiphase share, ra3 swing check and CLK frequency of each start record.
 
     A ring whose two halves oscillate together still gives CLK at full swing, so the
     peak-to-peak of ra3 - rb3 over that of ra3 tells the modes apart: near 200 % in
-    antiphase, near 0 in phase. It is None where ra3 barely moves."""
-    records = sorted(Path(folder).glob("start_*"))
-    if not records:
-        raise MeasureError(f"{folder}: no start_* records")
+    antiphase, near 0 in phase. It reads 0 where ra3 barely moves."""
+    if kind not in START_KINDS:
+        raise MeasureError(f"no start bench of kind {kind}")
     results = []
-    for record in records:
+    for record in start_records(folder, kind):
         time, clk, _, supply, side_a, side_b = read_record(record, START_HEADER)
         _, clk_end, supply_end, end_a, end_b = window(time, clk, supply, side_a, side_b, start=2.0 / 3.0)
+        share = 100.0 * swing(clk_end, supply_end)
         own = peak_to_peak(end_a)
-        antiphase = None
-        if own >= STAGE_SWING_MIN * supply_end[-1]:
-            antiphase = 100.0 * peak_to_peak(end_a - end_b) / own
-        results.append((record.name, 100.0 * swing(clk_end, supply_end), antiphase,
-                        clock_frequency(time, clk, supply)))
+        stage_swings = bool(own >= STAGE_SWING_MIN * supply_end[-1])
+        antiphase = 100.0 * peak_to_peak(end_a - end_b) / own if stage_swings else 0.0
+        results.append((record.name, share, antiphase, stage_swings, clock_frequency(time, clk, supply)))
     return results
 
 
@@ -195,14 +211,21 @@ def format_value(value):
     return f"{value:.4g}"
 
 
+def usage():
+    print("usage: python -m bhilo.vcomeasure tune | start " + "|".join(START_KINDS), file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("tune", "start"):
-        print("usage: python -m bhilo.vcomeasure tune|start", file=sys.stderr)
-        return 2
+    tune = argv == ["tune"]
+    start = len(argv) == 2 and argv[0] == "start" and argv[1] in START_KINDS
+    if not (tune or start):
+        return usage()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        if argv[0] == "tune":
+        if tune:
+            print(f"* reading the tuning records in {folder}")
             figures, table, supply_end = measure_tuning(folder)
             print(f"* VDD {supply_end:.3f} V")
             print("* VCTRL (V)  swing (%)  f (MHz)")
@@ -212,13 +235,15 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{name} = {format_value(value)}")
         else:
-            for name, share, antiphase, frequency in measure_start(folder):
+            print(f"* reading the {argv[1]} start records in {folder}")
+            for name, share, antiphase, stage_swings, frequency in measure_start(folder, argv[1]):
                 shown = "no value" if frequency is None else f"{frequency:.1f} MHz"
-                mode = "no value" if antiphase is None else f"{antiphase:.1f} %"
-                print(f"* {name}: CLK swing {share:.1f} %, ra3 - rb3 over ra3 {mode}, {shown}")
+                print(f"* {name}: CLK swing {share:.1f} %, ra3 - rb3 over ra3 {antiphase:.1f} %, {shown}")
+                if not stage_swings:
+                    print(f"* {name}: ra3 swings less than {100 * STAGE_SWING_MIN:.0f} % of VDD, "
+                          "so start_diff_pct reads 0")
                 print(f"start_swing_pct = {share:.4g}")
-                if antiphase is not None:
-                    print(f"start_diff_pct = {antiphase:.4g}")
+                print(f"start_diff_pct = {antiphase:.4g}")
     except MeasureError as error:
         print(f"vcomeasure: {error}", file=sys.stderr)
         return 1

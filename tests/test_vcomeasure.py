@@ -1,5 +1,8 @@
 """Tests of the VCO bench measurement"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -7,6 +10,7 @@ from bhilo import vcomeasure
 from bhilo.vcomeasure import MeasureError
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def write_record(path, time, clk, vctrl=0.6, supply=VDD, sides=None):
@@ -173,47 +177,127 @@ def test_time_must_increase(tmp_path):
         vcomeasure.read_record(write_record(tmp_path / "r", time, clk))
 
 
+def start_folder(folder, kind, runs):
+    """Write start records, one a run given as (CLK, ra3, rb3) and named by its VCTRL point."""
+    for point, (clk, side_a, side_b) in runs.items():
+        time = np.arange(0.0, 300e-9, 5e-12)
+        write_record(folder / f"start_{kind}_{point}", time, clk, sides=(side_a, side_b))
+    return folder
+
+
+def antiphase_runs():
+    _, clk = square(700e6, stop=300e-9)
+    _, opposite = square(700e6, stop=300e-9, phase=0.5)
+    return {point: (clk, clk, opposite) for point in vcomeasure.START_POINTS}
+
+
 def test_start_swing(tmp_path):
     print("start-up swing of a ring that starts, one that latches and one whose halves run together")
-    time, clk = square(700e6, stop=300e-9)
+    _, clk = square(700e6, stop=300e-9)
     _, opposite = square(700e6, stop=300e-9, phase=0.5)
-    flat = np.full(time.size, VDD)
-    write_record(tmp_path / "start_ramp_0.2", time, clk, sides=(clk, opposite))
-    write_record(tmp_path / "start_ramp_1.0", time, flat, sides=(flat, np.zeros(time.size)))
-    write_record(tmp_path / "start_equal_1.0", time, clk, sides=(clk, clk))
-    results = {name: (share, antiphase) for name, share, antiphase, _ in vcomeasure.measure_start(tmp_path)}
-    assert results["start_ramp_0.2"] == (pytest.approx(100.0, abs=1.0), pytest.approx(200.0, abs=2.0))
-    assert results["start_ramp_1.0"] == (pytest.approx(0.0), None)
-    assert results["start_equal_1.0"] == (pytest.approx(100.0, abs=1.0), pytest.approx(0.0))
+    flat = np.full(clk.size, VDD)
+    (tmp_path / "ramp").mkdir()
+    (tmp_path / "equal").mkdir()
+    start_folder(tmp_path / "ramp", "ramp", {"0.2": (clk, clk, opposite), "1.0": (flat, flat, np.zeros(clk.size))})
+    start_folder(tmp_path / "equal", "equal", {"0.2": (clk, clk, clk), "1.0": (clk, clk, opposite)})
+    ramp = {name: (share, antiphase, swings) for name, share, antiphase, swings, _
+            in vcomeasure.measure_start(tmp_path / "ramp", "ramp")}
+    equal = {name: (share, antiphase, swings) for name, share, antiphase, swings, _
+             in vcomeasure.measure_start(tmp_path / "equal", "equal")}
+    assert ramp["start_ramp_0.2"] == (pytest.approx(100.0, abs=1.0), pytest.approx(200.0, abs=2.0), True)
+    assert ramp["start_ramp_1.0"] == (pytest.approx(0.0), 0.0, False)
+    assert equal["start_equal_0.2"] == (pytest.approx(100.0, abs=1.0), pytest.approx(0.0), True)
 
 
-@pytest.mark.parametrize("amplitude, expected", [(0.09, None), (0.11, 200.0)])
-def test_antiphase_needs_stage_swing(tmp_path, amplitude, expected):
+@pytest.mark.parametrize("amplitude, expected, swings", [(0.09, 0.0, False), (0.11, 200.0, True)])
+def test_antiphase_needs_stage_swing(tmp_path, amplitude, expected, swings):
     print(f"ra3 swinging {100 * amplitude:.0f} % of VDD in antiphase with rb3")
-    time, clk = square(700e6, stop=300e-9)
-    side_a = VDD / 2 + amplitude * VDD * (clk - VDD / 2) / VDD
+    _, clk = square(700e6, stop=300e-9)
+    side_a = VDD / 2 + amplitude * (clk - VDD / 2)
     side_b = VDD - side_a
-    write_record(tmp_path / "start_equal_0.2", time, clk, sides=(side_a, side_b))
-    (_, _, antiphase, _), = vcomeasure.measure_start(tmp_path)
-    if expected is None:
-        assert antiphase is None
-    else:
+    start_folder(tmp_path, "equal", {point: (clk, side_a, side_b) for point in vcomeasure.START_POINTS})
+    for _, _, antiphase, stage_swings, _ in vcomeasure.measure_start(tmp_path, "equal"):
         assert antiphase == pytest.approx(expected, abs=2.0)
+        assert stage_swings is swings
+
+
+@pytest.mark.parametrize("kind", vcomeasure.START_KINDS)
+@pytest.mark.parametrize("point", vcomeasure.START_POINTS)
+def test_missing_start_record_fails(tmp_path, kind, point):
+    print(f"the {kind} start bench without its record at VCTRL = {point} V")
+    start_folder(tmp_path, kind, antiphase_runs())
+    (tmp_path / f"start_{kind}_{point}").unlink()
+    with pytest.raises(MeasureError, match=f"no record start_{kind}_{point}"):
+        vcomeasure.measure_start(tmp_path, kind)
+
+
+@pytest.mark.parametrize("name", ["start_ramp_0.3", "start_equal_0.2"])
+def test_unexpected_start_record_fails(tmp_path, name):
+    print(f"a ramp run folder that also holds {name}")
+    runs = antiphase_runs()
+    start_folder(tmp_path, "ramp", runs)
+    (tmp_path / name).write_text((tmp_path / "start_ramp_0.2").read_text())
+    with pytest.raises(MeasureError, match=f"record {name} is not one of the ramp bench"):
+        vcomeasure.measure_start(tmp_path, "ramp")
+
+
+def test_start_records_in_bench_order(tmp_path):
+    print("each start record is read once, in the order of the VCTRL points")
+    start_folder(tmp_path, "ramp", antiphase_runs())
+    names = [result[0] for result in vcomeasure.measure_start(tmp_path, "ramp")]
+    assert names == [f"start_ramp_{point}" for point in vcomeasure.START_POINTS]
+
+
+@pytest.mark.parametrize("kind", vcomeasure.START_KINDS)
+def test_start_bench_writes_the_expected_records(kind):
+    print(f"bench/vco_{kind}.spice runs VCTRL at {' and '.join(vcomeasure.START_POINTS)} V")
+    control = (ROOT / "bench" / f"vco_{kind}.spice").read_text().split(".control", 1)[1]
+    assert re.search(r"^\s*foreach vc (.+)$", control, re.M).group(1).split() == vcomeasure.START_POINTS
+    assert re.search(r"^\s*wrdata (\S+)", control, re.M).group(1) == f"start_{kind}_$vc"
 
 
 def test_start_record_needs_ring_outputs(tmp_path):
     print("a start record without the ring outputs is an error")
+    start_folder(tmp_path, "ramp", antiphase_runs())
     write_record(tmp_path / "start_ramp_0.2", *square(700e6, stop=300e-9))
     with pytest.raises(MeasureError, match="header"):
-        vcomeasure.measure_start(tmp_path)
+        vcomeasure.measure_start(tmp_path, "ramp")
 
 
 def test_main_fails_without_records(tmp_path, monkeypatch, capsys):
     print("the post script fails in an empty run folder")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vcomeasure.main(["tune"]) == 1
-    assert vcomeasure.main(["start"]) == 1
-    assert vcomeasure.main(["other"]) == 2
+    assert vcomeasure.main(["start", "ramp"]) == 1
+    assert "no record start_ramp_0.2 start_ramp_1.0" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [[], ["other"], ["start"], ["start", "nokind"], ["tune", "ramp"],
+                                  ["start", "ramp", "equal"]])
+def test_main_bad_usage(tmp_path, monkeypatch, capsys, argv):
+    print(f"the post script refuses the arguments {argv}")
+    start_folder(tmp_path, "ramp", antiphase_runs())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeasure.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_main_prints_zero_where_ra3_does_not_swing(tmp_path, monkeypatch, capsys):
+    print("the post script prints start_diff_pct = 0 for a latched ring, with a comment")
+    _, clk = square(700e6, stop=300e-9)
+    _, opposite = square(700e6, stop=300e-9, phase=0.5)
+    flat = np.full(clk.size, VDD)
+    start_folder(tmp_path, "equal", {"0.2": (clk, clk, opposite), "1.0": (flat, flat, np.zeros(clk.size))})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeasure.main(["start", "equal"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = [line for line in lines if not line.startswith("*")]
+    diffs = [float(line.split("=")[1]) for line in figures if line.startswith("start_diff_pct = ")]
+    assert len(diffs) == 2
+    assert diffs[0] == pytest.approx(200.0, abs=2.0)
+    assert diffs[1] == 0.0
+    assert len([line for line in figures if line.startswith("start_swing_pct = ")]) == 2
+    assert "* start_equal_1.0: ra3 swings less than 10 % of VDD, so start_diff_pct reads 0" in lines
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
