@@ -49,11 +49,13 @@ def test_largest_first_both_orders(case, first):
 
 
 def test_asked_nets_in_their_order():
+    print("listing the nets asked for in their own order")
     rows = netcap.ranked(netcap.read(f"{CASES}/netcap_order_ab.spice"), ["Q", "P"])
     assert [net for net, _ in rows] == ["P", "Q"]
 
 
 def test_units():
+    print("reading capacitance values with and without a unit prefix")
     for text, value in [("1.5f", 1.5e-15), ("3.2e-16", 3.2e-16), ("2p", 2e-12), ("c=4f", 4e-15), ("10aF", 1e-17)]:
         assert netcap.farads(text, "test") == pytest.approx(value)
 
@@ -65,10 +67,23 @@ def test_garbled_value_fails():
 
 
 def test_short_capacitor_line_fails(tmp_path):
+    print("a capacitor line with three fields must fail")
     path = tmp_path / "short.spice"
     path.write_text(".subckt cell A B\nC0 A B\n.ends\n")
     with pytest.raises(netcap.NetcapError, match="fields"):
         netcap.read(path)
+
+
+@pytest.mark.parametrize("value, total", [("-1a", None), ("0", 0.0), ("1a", 0.001)])
+def test_negative_capacitance_fails(tmp_path, value, total):
+    print(f"a capacitor of {value}F between two nets")
+    path = tmp_path / "sign.spice"
+    path.write_text(f".subckt cell A B\nC0 A B {value}\n.ends\n")
+    if total is None:
+        with pytest.raises(netcap.NetcapError, match="negative capacitance -1a"):
+            netcap.read(path)
+    else:
+        assert femtofarads(path) == {"A": pytest.approx(total), "B": pytest.approx(total)}
 
 
 def test_missing_file_fails(tmp_path):
@@ -83,6 +98,7 @@ def test_missing_file_fails(tmp_path):
     (".subckt cell A B\nR0 A B 1\n.ends\n", "no capacitors"),
 ])
 def test_empty_or_foreign_file_fails(tmp_path, text, message):
+    print(f"a netlist that must fail with {message}")
     path = tmp_path / "empty.spice"
     path.write_text(text)
     with pytest.raises(netcap.NetcapError, match=message):
@@ -90,6 +106,7 @@ def test_empty_or_foreign_file_fails(tmp_path, text, message):
 
 
 def test_unknown_net_fails():
+    print("asking for a net that the netlist lacks must fail")
     with pytest.raises(netcap.NetcapError, match="no capacitance to nets NOPE"):
         netcap.ranked(netcap.read(f"{CASES}/netcap_order_ab.spice"), ["P", "NOPE"])
 
@@ -106,5 +123,6 @@ def test_command_line(capsys):
 
 
 def test_command_line_error(tmp_path, capsys):
+    print("python -m bhilo.netcap on a missing netlist")
     assert netcap.main([str(tmp_path / "none.spice")]) == 1
     assert "no extracted netlist" in capsys.readouterr().err

@@ -25,12 +25,31 @@ def write_record(path, time, clk, vctrl=0.6, supply=VDD, sides=None):
 
 def square(frequency, swing=1.0, stop=80e-9, step=5e-12, phase=0.0):
     """A clock with 20 ps edges around mid-supply, swinging the given share of VDD."""
+    time, shape = clock_shape(frequency, stop, step, phase)
+    return time, VDD / 2 + swing * VDD * (shape - 0.5)
+
+
+def between(frequency, low, high):
+    """A clock with 20 ps edges from the low to the high share of VDD."""
+    time, shape = clock_shape(frequency, 80e-9, 5e-12, 0.0)
+    return time, VDD * (low + (high - low) * shape)
+
+
+def clock_shape(frequency, stop, step, phase):
     time = np.arange(0.0, stop, step)
     cycle = (time * frequency + phase) % 1.0
     edge = 20e-12 * frequency
     shape = np.clip(np.minimum(cycle / edge, (0.5 - cycle) / edge + 1.0), 0.0, 1.0)
     shape[cycle >= 0.5 + edge] = 0.0
-    return time, VDD / 2 + swing * VDD * (shape - 0.5)
+    return time, shape
+
+
+def pulses(starts):
+    """CLK low for 80 ns but for 2 ns pulses at the given times."""
+    time = np.arange(0.0, 80e-9, 5e-12)
+    shape = sum(np.clip(np.minimum((time - start) / 20e-12, (start + 2e-9 - time) / 20e-12), 0.0, 1.0)
+                for start in starts)
+    return time, VDD * shape
 
 
 def tuning_folder(folder, frequencies, swings=None):
@@ -62,6 +81,70 @@ def test_swing_just_over_limit_gives_value(tmp_path):
     print("a clock at 81 % of VDD gives its frequency")
     time, clk, _, supply = vcomeasure.read_record(write_record(tmp_path / "r", *square(800e6, swing=0.81)))
     assert vcomeasure.clock_frequency(time, clk, supply) == pytest.approx(800.0, rel=1e-3)
+
+
+# 64 cycles in 80 ns, of which the first rises at 0 ns with no low before it
+@pytest.mark.parametrize("low, expected", [(0.21, 0), (0.19, 63)])
+def test_edge_needs_clk_below_low_threshold(low, expected):
+    print(f"a clock from {100 * low:.0f} % to 100 % of VDD gives {expected} rising edges")
+    time, clk = between(800e6, low, 1.0)
+    supply = np.full(time.size, VDD)
+    assert len(vcomeasure.rising_edges(time, clk, supply)) == expected
+
+
+@pytest.mark.parametrize("high, expected", [(0.79, 0), (0.81, 63)])
+def test_edge_needs_clk_above_high_threshold(high, expected):
+    print(f"a clock from 0 to {100 * high:.0f} % of VDD gives {expected} rising edges")
+    time, clk = between(800e6, 0.0, high)
+    supply = np.full(time.size, VDD)
+    assert len(vcomeasure.rising_edges(time, clk, supply)) == expected
+
+
+@pytest.mark.parametrize("starts, expected", [([60e-9, 70e-9], None), ([50e-9, 60e-9, 70e-9], 100.0)])
+def test_frequency_needs_three_edges(tmp_path, starts, expected):
+    print(f"{len(starts)} counted edges in the second half of a record")
+    time, clk, _, supply = vcomeasure.read_record(write_record(tmp_path / "r", *pulses(starts)))
+    frequency = vcomeasure.clock_frequency(time, clk, supply)
+    if expected is None:
+        assert frequency is None
+    else:
+        assert frequency == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("rows", [99, 100])
+def test_record_needs_hundred_samples(tmp_path, rows):
+    print(f"a record of {rows} samples")
+    time, clk = square(800e6)
+    path = write_record(tmp_path / "r", time[:rows], clk[:rows])
+    if rows < 100:
+        with pytest.raises(MeasureError, match="only 99 samples"):
+            vcomeasure.read_record(path)
+    else:
+        assert len(vcomeasure.read_record(path)[0]) == 100
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), 0.6])
+def test_record_needs_finite_samples(tmp_path, value):
+    print(f"a record with CLK = {value} in one sample")
+    time, clk = square(800e6)
+    clk[500] = value
+    path = write_record(tmp_path / "r", time, clk)
+    if np.isfinite(value):
+        assert vcomeasure.read_record(path)[1][500] == value
+    else:
+        with pytest.raises(MeasureError, match="not finite"):
+            vcomeasure.read_record(path)
+
+
+@pytest.mark.parametrize("supply", [0.0, 1e-3])
+def test_swing_needs_positive_final_supply(tmp_path, supply):
+    print(f"a record whose supply ends at {supply} V")
+    time, clk, _, supplies = vcomeasure.read_record(write_record(tmp_path / "r", *square(800e6), supply=supply))
+    if supply <= 0:
+        with pytest.raises(MeasureError, match="supply is not positive"):
+            vcomeasure.swing(clk, supplies)
+    else:
+        assert vcomeasure.swing(clk, supplies) == pytest.approx(VDD / supply)
 
 
 def test_stalled_ring_noise_gives_no_value(tmp_path):
