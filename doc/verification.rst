@@ -1,7 +1,15 @@
 Verification
 ============
 
-Every figure that a specification row judges comes from a plain ngspice testbench in ``bench/``, run by ``signoff`` on the extracted netlist of the block at every corner of the specification. A bench writes its waveforms into its run folder, and a measurement script in ``bhilo/`` reads them and prints ``name = value`` lines. A script prints no value where its figure can't be read, so the row fails rather than passes on a bad run.
+Every figure that a specification row judges comes from a plain ngspice testbench in ``bench/``, which ``signoff`` runs on the extracted netlist of the block at every corner of the specification. A bench writes its waveforms into its run folder, and a measurement script in ``bhilo/`` reads them and prints ``name = value`` lines, with comment lines that start with ``*``. Where a figure can't be read, the script prints no value or a value that fails its row. Where a record is missing or garbled, the script exits with an error. A bad run therefore never passes.
+
+You can run one bench at one corner while you work on the design::
+
+    signoff sim signoff/pll.toml vco_ramp --corner tt
+
+Two runs of one bench at the same time need their own folders, which you give with ``--out``.
+
+To read a run folder again without simulating, set ``SIGNOFF_DIR`` to it and run the bench's post script by hand (for example ``python -m bhilo.vcomeasure start ramp``).
 
 VCO benches
 -----------
@@ -10,31 +18,39 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 46 40
+   :widths: 12 40 20 28
 
    * - Bench
      - Stimulus
+     - Records
      - Figures
    * - vco
      - VCTRL at 0, 0.2, 0.3, 0.45, 0.55, 0.65, 0.75, 0.85 and 1.0 V and at VDD. Each point starts from the DC operating point and is disturbed only by a 10 uA, 50 ps current pulse into ring node ``ra1`` at 1 ns. Each run lasts 60 ns with a 20 ps maximum step.
+     - ``clk_0`` to ``clk_1.0``, ``clk_top``
      - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz
    * - vco_ramp
      - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 200 ns, VCTRL at 0.2 and 1.0 V.
-     - ``start_swing_pct`` and ``start_diff_pct`` for each run
+     - ``start_ramp_0.2``, ``start_ramp_1.0``
+     - ``start_swing_pct`` and ``start_diff_pct`` for each record
    * - vco_equal
      - VDD on, both outputs of each ring stage held equal for the operating point (alternately high and low from stage to stage) and then released, no kick, 150 ns, VCTRL at 0.2 and 1.0 V.
-     - ``start_swing_pct`` and ``start_diff_pct`` for each run
+     - ``start_equal_0.2``, ``start_equal_1.0``
+     - ``start_swing_pct`` and ``start_diff_pct`` for each record
 
-Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone, and is printed only where ``ra3`` swings at least 10 % of VDD. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %.
+The post script reads each record by the name that its bench gives it. Every record must carry the header that its bench writes, at least 100 samples, only finite values and a time that increases, and its supply must be positive at the end. Otherwise the script stops with an error.
 
-Kvco at a lock point is the slope of the segment of measured points that brackets 640 or 960 MHz, and the lock point is found on that segment. A segment with a point that has no value is not used.
+Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz.
 
-The measure is compared with a second simulation in ``tests/test_vco_bench.py``. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value.
+The start measure is told the kind of its bench (``start ramp`` or ``start equal``) and reads exactly the two records of that kind, one at each VCTRL point. It fails if either record is missing, and also if the run folder holds a start record that this kind does not write, so that no case is left unjudged. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %. Where ``ra3`` swings less than 10 % of VDD, ``start_diff_pct`` is printed as 0, which fails the mode row, and a comment line gives the reason.
+
+Kvco at a lock point is the slope of the segment between two neighbouring tuning points that brackets 640 or 960 MHz, and the lock point is found on that segment. Neighbours are paired along the whole tuning curve in order of VCTRL. A segment with an end that has no value is not used, so a stalled point is never bridged by its two neighbours. Where no segment brackets the target, neither the lock point nor Kvco is printed.
+
+The measure is compared with a second simulation in ``tests/test_vco_bench.py``. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
 
 Lock bench
 ----------
 
-The lock bench is built with the tile. It must hold to the following rules, because the lock rows read only what it prints.
+The lock bench is built with the tile. When you write it, hold it to the following rules, because the lock rows read only what it prints.
 
 * The run sets VCTRL and the C2 node to the starting rail with initial conditions and ends 2.5 us after LOCK rises, or at 11 us.
 * Lock time is the start of the first 40 consecutive FB periods that all lie within 0.1 % of 25 ns.
