@@ -146,6 +146,10 @@ def measure_tuning(folder):
     swings = []
     curve = []
     supply_end = None
+    expected = {f"clk_{point}" for point in TUNE_POINTS}
+    foreign = sorted({path.name for path in Path(folder).glob("clk_*")} - expected)
+    if foreign:
+        raise MeasureError(f"{folder}: record {' '.join(foreign)} is not one of the vco bench")
     for point in TUNE_POINTS:
         time, clk, vctrl, supply = read_record(Path(folder) / f"clk_{point}")
         share = swing(*window(time, clk, supply)[1:])

@@ -37,11 +37,11 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
      - ``start_equal_0.2``, ``start_equal_1.0``
      - ``start_swing_pct`` and ``start_diff_pct`` for each record
 
-The post script reads each record by the name that its bench gives it. Every record must carry the header that its bench writes, at least 100 samples, only finite values and a time that increases, and its supply must be positive at the end. Otherwise the script stops with an error.
+The post script reads each record by the name that its bench gives it, and fails if a record is missing or if the run folder holds a record of the same kind that its bench does not write. Every record must carry the header that its bench writes, at least 100 samples, only finite values and a time that increases, and its supply must be positive at the end. Otherwise the script stops with an error.
 
 Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz.
 
-The start measure is told the kind of its bench (``start ramp`` or ``start equal``) and reads exactly the two records of that kind, one at each VCTRL point. It fails if either record is missing, and also if the run folder holds a start record that this kind does not write, so that no case is left unjudged. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %. Where ``ra3`` swings less than 10 % of VDD, ``start_diff_pct`` is printed as 0, which fails the mode row, and a comment line gives the reason.
+The start measure is told the kind of its bench (``start ramp`` or ``start equal``) and reads exactly the two records of that kind, one at each VCTRL point, so that no case is left unjudged. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %. Where ``ra3`` swings less than 10 % of VDD, ``start_diff_pct`` is printed as 0, which fails the mode row, and a comment line gives the reason.
 
 Kvco at a lock point is the slope of the segment between two neighbouring tuning points that brackets 640 or 960 MHz, and the lock point is found on that segment. Neighbours are paired along the whole tuning curve in order of VCTRL. A segment with an end that has no value is not used, so a stalled point is never bridged by its two neighbours. Where no segment brackets the target, neither the lock point nor Kvco is printed.
 

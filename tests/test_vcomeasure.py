@@ -230,6 +230,14 @@ def test_stalled_point_prints_no_frequency(tmp_path):
     assert figures["swing_min_pct"] < 1.0
 
 
+def test_unexpected_tuning_record_fails(tmp_path):
+    print("a tuning record that the vco bench does not write is an error")
+    tuning_folder(tmp_path, tuning_frequencies())
+    write_record(tmp_path / "clk_0.5", *square(800e6))
+    with pytest.raises(MeasureError, match="clk_0.5 is not one of the vco bench"):
+        vcomeasure.measure_tuning(tmp_path)
+
+
 def test_missing_record_fails(tmp_path):
     print("a missing tuning record is an error")
     tuning_folder(tmp_path, tuning_frequencies())
