@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. A finding whose part is not built yet names the step of the order of work (in the architecture document, section "Order of work") that adds its cover, and its rule stands on the open list ``signoff/pending`` until then.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -16,42 +16,42 @@ This table holds every fault that a review of the tile's design found, with the 
      - With VCTRL at 0 V the pump's replica amplifier balances the replica by turning its PMOS off. The main UP sources share that gate, so UP carries leakage only and a loop that starts at the low rail stays there.
      - Blocks lock from the low rail
      - The amplifier senses VCTRL through a clamp at 0.3 V, so the trim holds its 0.3 V value below that. The acquisition unit is biased from the plain mirror, not from the amplifier.
-     - Row cp_acquisition (UP at least 30 uA at 0.05 V with LOCK low), step 2. Lock rows from the low rail, step 6. A start over the 40 mismatch seeds in the corner characterisation, step 9. Not built yet.
+     - Row cp_acquisition (UP at least 30 uA at 0.05 V with LOCK low), step 2 of the Tile design document, section Order of work. Lock rows from the low rail, step 6. A start over the 40 mismatch seeds in the corner characterisation, step 9. Not built yet.
    * - R2
      - Half the C2 stripes unwired. The slew charge halves and the phase margin stays near 45 degrees, so every lock case locks sooner and no lock row can catch the fault aimed at it.
      - Blocks the release
      - No fix without a weaker loop, which is not built. The lock-row fault entry is written as specified and stays a listed miss with this analysis. The row filter_c and a loop_pm entry catch it, and the patch opens the stripes' centre join so that no net loses its DC path.
-     - Fault entries on lvs, filter_c, loop_pm and lock_time_fast, steps 4, 6 and 7. Open list row ``release:fault:c2_half_unwired*``.
+     - Fault entries on lvs, filter_c, loop_pm and lock_time_fast, steps 4, 6 and 7 of the Tile design document, section Order of work. Open list row ``release:fault:c2_half_unwired*``.
    * - R3
      - CI on a 2-core machine. The lock runs alone, at 126 s per simulated microsecond before extraction, take 16 to 21 minutes each, and signoff's default 30-minute run limit can fail a passing lock run.
      - Blocks the schedule
-     - Cost per simulated microsecond is measured on the extracted VCO now (see the bench cost table) and on the extracted tile in step 6. Lock runs end 2.5 us after LOCK or at 11 us, the power, spur and jitter benches start at the lock point, and each lock bench sets its own run limit. The CI split of the lock cases is revised from the tile's measured cost before the lock rows close.
-     - The bench cost table in the Bench costs document. Open until step 6.
+     - Cost per simulated microsecond is measured on the extracted VCO now (the Bench costs document, section Cost of a simulated microsecond) and on the extracted tile in step 6 of the Tile design document, section Order of work. Lock runs end 2.5 us after LOCK or at 11 us, the power, spur and jitter benches start at the lock point, and each lock bench sets its own run limit. The CI split of the lock cases is revised from the tile's measured cost before the lock rows close.
+     - The bench cost table in the Bench costs document. Open until step 6 of the Tile design document, section Order of work.
    * - R4
      - C2 sized at 5 fF/um2 at 0.4 V where the capacitor gives 4.3 to 4.7, with no stripe overhead and a loop table that mixed two values of Kvco. At 110 pF the tile reaches 40,300 um2.
      - Blocks the area row if Kvco is 1.5 GHz/V or more
      - One consistent sizing at Kvco 1.5 GHz/V and b = 12. Each corner's C-V curve is read at that corner's own lock points, which the VCO keeps between 0.45 and 0.85 V, and the area line comes from a drawn stripe pitch.
-     - Stretch rows vco_win_low, vco_win_high, vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report and filter_c, step 4. Row area, step 6.
+     - Stretch rows vco_win_low, vco_win_high, vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report and filter_c, step 4 of the Tile design document, section Order of work. Row area, step 6.
    * - R5
      - During acquisition VCTRL sits Icp times R2 above the C2 node, so at ss_hot and 1.08 V the climb to a lock point near 0.93 V ends at the pump's compliance.
      - Blocks lock_time_slow
      - The acquisition unit drives the C2 node below R2, and the VCO keeps the slow N = 24 lock point at or below 0.85 V.
-     - Stretch row vco_win_high (960 MHz or more at 0.85 V at every corner), now. Row cp_acquisition at 0.85 V, step 2. lock_time_slow, step 6.
+     - Stretch row vco_win_high (960 MHz or more at 0.85 V at every corner), now. Row cp_acquisition at 0.85 V, step 2 of the Tile design document, section Order of work. lock_time_slow, step 6.
    * - R6
      - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
      - Blocks lock from the top rail
      - The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider is designed for 1.2 times the VCO's frequency at VCTRL = VDD at every corner.
-     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, step 3. lock_time_fast, step 6.
+     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, step 3 of the Tile design document, section Order of work. lock_time_fast, step 6.
    * - R7
      - A lock bench that stops on LOCK or at 10 us can report lock after 8 in-band cycles at 9.8 us, and can stop while 2 ns of phase error still moves the frequency by 1 to 2 %.
      - Minor
      - Runs end at 11 us or 2.5 us after LOCK. Lock time is the start of 40 consecutive FB periods within 0.1 %, and no value is printed without them.
-     - Unit tests of the lock measure (a record that never locks, one that enters the band in its last cycles, one that rings through the band), step 6. Not built yet.
+     - Unit tests of the lock measure (a record that never locks, one that enters the band in its last cycles, one that rings through the band), step 6 of the Tile design document, section Order of work. Not built yet.
    * - R8
      - A ring-continuity check that merges diffusion, contact and metal passes a tap-diffusion gap bridged by the metal strap, which leaves the substrate untapped.
      - Minor
      - Each ring layer is checked as its own closed loop.
-     - Tests of the check with a diffusion-only gap and a metal-only gap, step 6. The rings are drawn as one closed loop on each layer now, and their tests check each layer on its own.
+     - Tests of the check with a diffusion-only gap and a metal-only gap, step 6 of the Tile design document, section Order of work. The rings are drawn as one closed loop on each layer now, and their tests check each layer on its own.
    * - R9
      - A later MASH 1-1-1 modulator needs moduli down to N - 3 and gives about 2.4 ns of phase error, so a 16-to-31 chain and a 2 ns lock window would limit fractional-N.
      - Minor now
@@ -61,22 +61,22 @@ This table holds every fault that a review of the tile's design found, with the 
      - At ss, N = 25 needs about 1.0 V of VCTRL, outside the range over which the pump rows hold.
      - Minor
      - The datasheet states N = 16 to 24 at every corner, and 25 only where measured.
-     - Corner characterisation table, step 9.
+     - Corner characterisation table, step 9 of the Tile design document, section Order of work.
    * - S1
      - The lock rows read only FB. A tile whose modulus bits reach the divider in reverse order divides by 17 for N = 24, locks with FB at 25 ns and CLK at 680 MHz, and passes both lock rows. Any steady misdivision inside the tile hides in the same way.
      - Blocks the release
      - The lock bench takes the frequency error from CLK against N times 40 MHz over the 40 counted cycles, and prints no value unless every FB period in them holds exactly N CLK cycles.
-     - Rule of the lock bench, step 6, with a measure test of a record that divides by N + 1. It stands in the reasons of the open rows ``pll:spec:lock_time`` and ``pll:spec:lock_error``. Not built yet.
+     - Rule of the lock bench, step 6 of the Tile design document, section Order of work, with a measure test of a record that divides by N + 1. It stands in the reasons of the open rows ``pll:spec:lock_time`` and ``pll:spec:lock_error``. Not built yet.
    * - S2
      - Every row passes with a LOCK output that never rises. A stuck counter bit or a detector window too short at one corner leaves the acquisition current on, and a microcontroller that waits for LOCK never takes CLK.
      - Blocks the release
      - The lock bench prints no value unless LOCK rises during the run and stays high to its end, with every FB period after the reported lock time within 0.1 %.
-     - Rule of the lock bench, step 6, with measure tests of a record whose LOCK never rises and one whose LOCK falls again. It stands in the reasons of the open lock rows. Not built yet.
+     - Rule of the lock bench, step 6 of the Tile design document, section Order of work, with measure tests of a record whose LOCK never rises and one whose LOCK falls again. It stands in the reasons of the open lock rows. Not built yet.
    * - S3
      - No bench powered the VCO up. An even ring has positive common-mode feedback in each half, so with both outputs of one stage high and both of the next low it can hold itself, and a supply ramp acts on both halves alike. The benches that start with VDD on and a kick would then measure a healthy ring.
      - Blocks the release
      - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
-     - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), and vco_start_ramp_mode and vco_start_equal_mode, which also require the halves to run in antiphase, now. The tile's own power-up is part of the lock bench, step 6.
+     - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), and vco_start_ramp_mode and vco_start_equal_mode, which also require the halves to run in antiphase, now. The tile's own power-up is part of the lock bench, step 6 of the Tile design document, section Order of work.
    * - V1
      - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
@@ -86,19 +86,39 @@ This table holds every fault that a review of the tile's design found, with the 
      - CI time. The extracted VCO costs 451 s per simulated microsecond on one thread, more than three times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
      - Blocks the 60-minute CI limit once the tile exists
      - The budget is rebuilt from the measured cost in the Bench costs document. Lock runs that end once 40 in-band FB cycles are seen, and one job for each lock case, are the planned remedies, decided with the tile's measured cost.
-     - The bench cost table in the Bench costs document. Open until step 6.
+     - The bench cost table in the Bench costs document. Open until step 6 of the Tile design document, section Order of work.
    * - V3
      - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
      - Blocks the release
      - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. They stay stretch rows until the VCO meets them, and the pump rows are to be extended to the highest measured lock point.
-     - Stretch rows vco_win_low and vco_win_high, now. The cp rows, step 2.
+     - Stretch rows vco_win_low and vco_win_high, now. The cp rows, step 2 of the Tile design document, section Order of work.
    * - V4
      - The measured Kvco spread (1.7 to 2.9 GHz/V at the N = 16 lock point and 1.9 to 3.5 GHz/V at N = 24 after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
      - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
      - The loop sizing takes the measured Kvco at each corner's lock points. Raising the crossover with the square root of the sizing Kvco keeps C2 at 87 pF at the cost of about 3 degrees of margin.
-     - Stretch rows vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report, step 4.
+     - Stretch rows vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report, step 4 of the Tile design document, section Order of work.
    * - V5
      - With the feed-forward and the keeper each at half the main inverter, their sum exactly ties the main inverter at a node, so the static state with every ra node low and every rb node high sits on a line of equilibria decided only by second-order effects.
      - Minor, not shown to latch
      - Fixed. The keeper is now 1/2 um, so the feed-forward and keeper sum to 2.5/5 um against the main inverter's 3/6 um. A keeper weaker still (0.75/1.5 um) let the halves oscillate together after the start-up cases, with CLK at full swing, so the start-up benches now also read the last stage's differential swing.
      - Static-state runs of the sizing study from ten patterns, this one among them, at nine corners and four VCTRL values (no pattern held). Rows vco_start_ramp_mode and vco_start_equal_mode.
+   * - W1
+     - At fs_hot an lvt pfet source switch of the pump at L = 0.35 um leaks about 0.6 uA held off at W = 5 um and 1 uA at 10 um (5 to 8 nA at ss_hot). In lock the loop cancels that current with a DN pulse of 2.0 to 2.9 ns, longer than the lock detector's 2 ns window, so LOCK toggles and the acquisition unit turns on and off with it. The cp rows measure only switched-on currents, and no lock row runs a hot corner with fast pfets.
+     - Blocks LOCK at fs_hot, and the reference spur
+     - The pump's net off-state current into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, with LOCK high and low (the Tile design document, section The tile). The pump is not drawn yet.
+     - A pump off-state leakage row of the project (bench cp_leak, UP and DN off, LOCK high and low, nine corners), step 2 of the Tile design document, section Order of work. Not built yet.
+   * - W2
+     - A TSPC divide-by-2 of the allowed devices divides at 3 GHz at ss_hot, but divides by 1 below about 170 MHz at fs_hot and 130 MHz at ff_hot, because lvt pfet leakage flips a floating node. Locked at N = 16, the third and fourth cells run at 160 and 80 MHz, so FB runs fast and the loop rests at the low rail. The divider rows run only at 1.1 GHz and at the slow corners.
+     - Blocks lock at ff_hot and fs_hot
+     - Every divider cell must divide at the lowest clock of its place in the chain at every corner. The cells after the first use static latches unless a dynamic latch is shown to hold there (the Tile design document, section The tile). The divider is not drawn yet.
+     - A divider low-clock case of the project (bench div_low: every cell at the lowest clock of its place in the chain, and the chain at N = 16 and 31 from the VCO at VCTRL = 0, nine corners), step 3 of the Tile design document, section Order of work. Not built yet.
+   * - W3
+     - More ring current barely raises the VCO's top at ss_hot, where the ring's own devices set it with VN near 60 mV. Doubling the limiting nfet gives 1.6 % more at ss_hot and 12 % more at ff_cold, and a foot 1.5 times wider gives 4.9 % and 11 %. Each percent gained at ss costs 2 to 7 % more top frequency at ff_cold, which the divider's margin must follow. Without another lever the redrawn ring must hold each ring node under about 7 fF.
+     - Blocks vco_high and div_margin
+     - The ring is to be drawn by its own generator, aiming at 4 fF per ring node with coupling included. Further speed at ss comes from less load per node or wider ring devices, and the current limit is trimmed to hold the ff_cold top. Not done yet.
+     - Row vco_high, on the open list, and the wiring on each ring node that ``python -m bhilo.netcap`` prints for the extracted VCO (the VCO document, section Results), now. The ring generator, step 1 of the Tile design document, section Order of work, not built yet.
+   * - W4
+     - A search for div_margin that bisects over every modulus runs about 10 us of simulated time a trial at nine corners, about 61 us for six steps. At the extracted divider's expected cost that is 50 to 150 core minutes, more than the budget line for all the small benches.
+     - Blocks the CI budget
+     - One transient per corner at 1.2 times the VCO's frequency at VCTRL = VDD, with P stepped through all sixteen moduli in that run, and the first cell alone searched for its own top frequency.
+     - The margin bench's measured cost in the bench cost table of the Bench costs document, step 3 of the Tile design document, section Order of work. Not built yet.
