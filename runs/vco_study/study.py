@@ -198,8 +198,10 @@ def compose(spec, corner, netlist, pattern):
     return "\n".join(header + body[:control] + ["* study additions"] + additions + body[control:]) + "\n"
 
 
-def spiceinit():
+def spiceinit(kit_settings=True):
     """The kit's ngspice settings, on one thread."""
+    if not kit_settings:
+        return "set num_threads=1\n"
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit"
     if not kit.is_file():
         raise SystemExit(f"study: {kit} is missing")
@@ -244,11 +246,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python runs/vco_study/study.py")
     parser.add_argument("cases", nargs="*", help="cases to run, all by default")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--corner", action="append", help="run only these corners of each case")
+    parser.add_argument("--without-kit-settings", action="store_true",
+                        help="leave out the kit's ngspice settings, as the first sizing runs did")
     args = parser.parse_args(argv)
     names = args.cases or list(CASES)
     unknown = [name for name in names if name not in CASES]
     if unknown:
         raise SystemExit(f"study: no case {' '.join(unknown)}")
+    wrong = [corner for corner in args.corner or [] if corner not in CORNERS]
+    if wrong:
+        raise SystemExit(f"study: no corner {' '.join(wrong)}")
     WORK.mkdir(parents=True, exist_ok=True)
 
     # write every deck
@@ -256,17 +264,18 @@ def main(argv=None):
     for name in names:
         spec = CASES[name]
         netlist = None if spec["deck"].name == "ring.spice" else variant_netlist(spec["variant"], WORK)
-        for corner in spec["corners"]:
+        for corner in [corner for corner in spec["corners"] if not args.corner or corner in args.corner]:
             for pattern in spec["patterns"] or [None]:
                 folder = WORK / name / corner / (pattern or "")
                 jobs.append((name, corner, pattern, folder, compose(spec, CORNERS[corner], netlist, pattern)))
     print(f"study: {len(jobs)} runs of {len(names)} cases, {args.jobs} at a time", file=sys.stderr, flush=True)
-    print(f"VCO study, {len(jobs)} ngspice runs on one thread each, with the kit's ngspice settings")
+    settings = "without" if args.without_kit_settings else "with"
+    print(f"VCO study, {len(jobs)} ngspice runs on one thread each, {settings} the kit's ngspice settings")
 
     # run them
     failed = 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        init = spiceinit()
+        init = spiceinit(not args.without_kit_settings)
         runs = pool.map(simulate, [(folder, deck, init) for _, _, _, folder, deck in jobs])
         for count, (folder, status) in enumerate(runs, 1):
             failed += status != 0
