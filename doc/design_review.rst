@@ -78,7 +78,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - Two start-up benches at all nine corners with no kick: a supply ramp from 0 V in 100 ns with every node at 0 V, and a start with both outputs of each ring stage equal. CLK must reach at least 80 % of VDD in both, at VCTRL = 0.2 and 1.0 V.
      - Rows vco_start_ramp and vco_start_equal (benches vco_ramp and vco_equal), and vco_start_ramp_mode and vco_start_equal_mode, which also require the halves to run in antiphase, now. The tile's own power-up is part of the lock bench, step 6 of the Tile design document, section Order of work.
    * - V1
-     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold, against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
+     - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold (the VCO document, section Results), against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
      - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 13 to 17 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
      - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
@@ -101,7 +101,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - With the feed-forward and the keeper each at half the main inverter, their sum exactly ties the main inverter at a node, so the static state with every ra node low and every rb node high sits on a line of equilibria decided only by second-order effects.
      - Minor, not shown to latch
      - Fixed. The keeper is now 1/2 um, so the feed-forward and keeper sum to 2.5/5 um against the main inverter's 3/6 um. A keeper weaker still (0.75/1.5 um) let the halves oscillate together after the start-up cases, with CLK at full swing, so the start-up benches now also read the last stage's differential swing.
-     - Static-state runs of the sizing study from ten patterns, this one among them, at nine corners and four VCTRL values (no pattern held). Rows vco_start_ramp_mode and vco_start_equal_mode.
+     - Static-state runs of the VCO study from ten patterns, this one among them, at nine corners and four VCTRL values, in which no pattern held (``.venv/bin/python runs/vco_study/study.py built_static`` at commit f04996d). Rows vco_start_ramp_mode and vco_start_equal_mode.
    * - W1
      - At fs_hot an lvt pfet source switch of the pump at L = 0.35 um leaks about 0.6 uA held off at W = 5 um and 1 uA at 10 um (5 to 8 nA at ss_hot). In lock the loop cancels that current with a DN pulse of 2.0 to 2.9 ns, longer than the lock detector's 2 ns window, so LOCK toggles and the acquisition unit turns on and off with it. The cp rows measure only switched-on currents, and no lock row runs a hot corner with fast pfets.
      - Blocks LOCK at fs_hot, and the reference spur
