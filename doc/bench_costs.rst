@@ -1,7 +1,7 @@
 Bench costs
 ===========
 
-The benches run on the RC-extracted VCO, and its wiring resistors make them far slower than on the schematic. Plan a bench from these figures, and set its ``minutes`` above its longest run.
+The benches run on the RC-extracted VCO, and its wiring resistors make them far slower than on the schematic. When you plan a bench, start from these figures, and set its ``minutes`` above its longest run.
 
 Cost of a simulated microsecond
 -------------------------------
@@ -25,7 +25,7 @@ Cost of a simulated microsecond
      - 52 devices
      - 655.5 MHz
 
-The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement.
+The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement. Note that ``bench/vco_cost.sh`` gives ngspice a ``.spiceinit`` with only ``set num_threads=1``, without the kit's ``set ngbehavior=hsa``, which changes how ngspice reads a device of several fingers, so its frequencies are not those that signoff's benches give for the same netlist.
 
 Sign-off checks
 ---------------
@@ -49,7 +49,7 @@ These seconds come from the clean-clone CI run of commit 4287709 (``HOME=$(mktem
    * - spec
      - 617
 
-Each bench run's own wall time, from its deck's creation to its measurement's log, was read with::
+Each bench run's own wall time, from its deck's creation to its measurement's log, was read with the loop below, which you can run in the same way after any sign-off run::
 
     for d in build/signoff/pll/spec/*/*/; do
       echo "$d $(( $(stat -c %Y $d/post.log) - $(stat -c %Y $d/run.sp) ))"
