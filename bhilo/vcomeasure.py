@@ -189,24 +189,26 @@ def start_records(folder, kind):
     return [folder / name for name in expected]
 
 
-def measure_start(folder, kind):
-    """CLK swing, antiphase share, ra3 swing check and CLK frequency of each start record.
+def start_figures(path):
+    """CLK swing, antiphase share, whether ra3 swings, and CLK frequency of one start record.
 
     A ring whose two halves oscillate together still gives CLK at full swing, so the
     peak-to-peak of ra3 - rb3 over that of ra3 tells the modes apart: near 200 % in
     antiphase, near 0 in phase. It reads 0 where ra3 barely moves."""
+    time, clk, _, supply, side_a, side_b = read_record(path, START_HEADER)
+    _, clk_end, supply_end, end_a, end_b = window(time, clk, supply, side_a, side_b, start=2.0 / 3.0)
+    share = 100.0 * swing(clk_end, supply_end)
+    own = peak_to_peak(end_a)
+    stage_swings = bool(own >= STAGE_SWING_MIN * supply_end[-1])
+    antiphase = 100.0 * peak_to_peak(end_a - end_b) / own if stage_swings else 0.0
+    return share, antiphase, stage_swings, clock_frequency(time, clk, supply)
+
+
+def measure_start(folder, kind):
+    """Figures of each start record that the bench of the given kind writes."""
     if kind not in START_KINDS:
         raise MeasureError(f"no start bench of kind {kind}")
-    results = []
-    for record in start_records(folder, kind):
-        time, clk, _, supply, side_a, side_b = read_record(record, START_HEADER)
-        _, clk_end, supply_end, end_a, end_b = window(time, clk, supply, side_a, side_b, start=2.0 / 3.0)
-        share = 100.0 * swing(clk_end, supply_end)
-        own = peak_to_peak(end_a)
-        stage_swings = bool(own >= STAGE_SWING_MIN * supply_end[-1])
-        antiphase = 100.0 * peak_to_peak(end_a - end_b) / own if stage_swings else 0.0
-        results.append((record.name, share, antiphase, stage_swings, clock_frequency(time, clk, supply)))
-    return results
+    return [(record.name, *start_figures(record)) for record in start_records(folder, kind)]
 
 
 def format_value(value):

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bhilo.vcomeasure import MeasureError, clock_frequency, measure_start, measure_tuning, read_record  # noqa: E402
+from bhilo.vcomeasure import MeasureError, clock_frequency, measure_tuning, read_record, start_figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NETLIST = ROOT / "build/xschem/pll_vco.spice"
@@ -232,8 +232,9 @@ def report_tune(folder):
 
 def report_start(folder):
     parts = []
-    for name, share, antiphase, frequency in measure_start(folder):
-        parts.append(f"{name} CLK swing {share:.0f} %, ra3-rb3 {shown(antiphase)} %, {shown(frequency)} MHz")
+    for record in sorted(folder.glob("start_*")):
+        share, antiphase, _, frequency = start_figures(record)
+        parts.append(f"{record.name} CLK swing {share:.0f} %, ra3-rb3 {shown(antiphase)} %, {shown(frequency)} MHz")
     return "; ".join(parts)
 
 
