@@ -50,5 +50,5 @@ Every package that the project names is served by PyPI or Debian, so no substitu
 | `bench/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked specification and the open list |
 | `tests/` | pytest tests; `cases/` holds inputs that the project writes |
-| `doc/` | user guide, block notes, bench costs and the design review table |
+| `doc/` | the tile design, user guide, block notes, bench costs and the design review table |
 | `runs/` | inputs and short reports of sizing and characterisation runs |
