@@ -14,23 +14,27 @@ RING3_PORTS = ["VDD", "VSS", "IBIAS", "VCTRL", "OUT"]
 PLL_VCO = "build/xschem/pll_vco.spice"
 
 
-def labelled_ports(path, cell):
-    """Ports whose label sits on a pin shape and on drawn metal of its layer, in the top cell."""
+def top_labels(path, cell):
+    """The top cell of a GDS file and each of its labels as (metal, text)."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell(cell)
+    labels = [(metal, shape.text) for metal, (number, datatype) in LABEL.items()
+              for shape in top.shapes(layout.layer(number, datatype)).each() if shape.is_text()]
+    return layout, top, labels
+
+
+def labelled_ports(path, cell):
+    """Ports whose label sits on a pin shape and on drawn metal of its layer, in the top cell."""
+    layout, top, labels = top_labels(path, cell)
     found = {}
-    for metal, (number, datatype) in LABEL.items():
-        labels = top.shapes(layout.layer(number, datatype))
+    for metal, text in labels:
         pins = db.Region(top.shapes(layout.layer(*PIN[metal])))
         drawn = db.Region(top.begin_shapes_rec(layout.layer(*DRAWING[metal])))
-        for shape in labels.each():
-            if not shape.is_text():
-                continue
-            point = shape.text.trans.disp.to_p()
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            if not (probe & pins).is_empty() and not (probe & drawn).is_empty():
-                found.setdefault(shape.text.string, set()).add(metal)
+        point = text.trans.disp.to_p()
+        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        if not (probe & pins).is_empty() and not (probe & drawn).is_empty():
+            found.setdefault(text.string, set()).add(metal)
     return found
 
 
@@ -95,12 +99,14 @@ def test_command_line(tmp_path, capsys):
     assert (tmp_path / "out.gds").is_file()
 
 
-def test_command_line_error(tmp_path, capsys):
-    print("a missing netlist fails the command")
-    code = build.main(["ring3", str(tmp_path / "none.spice"), str(tmp_path / "out.gds"),
-                       "--build-dir", str(tmp_path / "build")])
+@pytest.mark.parametrize("missing, message", [("netlist", "no netlist"), ("hints", "no row hint")])
+def test_command_line_error(tmp_path, capsys, missing, message):
+    print(f"a missing {missing} file fails the command")
+    netlist_path = str(tmp_path / "none.spice") if missing == "netlist" else f"{CASES}/vco5.spice"
+    hints = ["--hints", str(tmp_path / "none.py")] if missing == "hints" else []
+    code = build.main(["vco5", netlist_path, str(tmp_path / "out.gds"), "--build-dir", str(tmp_path)] + hints)
     assert code == 1
-    assert "no netlist" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
 
 
@@ -182,15 +188,6 @@ def test_command_line_hints(tmp_path, capsys):
     output = capsys.readouterr().out
     assert code == 0
     assert "row n:XMB XMV XNS3" in output
-
-
-def test_command_line_missing_hints(tmp_path, capsys):
-    print("a missing row hint file fails the command")
-    code = build.main(["vco5", f"{CASES}/vco5.spice", str(tmp_path / "out.gds"), "--build-dir", str(tmp_path),
-                       "--hints", str(tmp_path / "none.py")])
-    assert code == 1
-    assert "no row hint" in capsys.readouterr().err
-    assert not (tmp_path / "out.gds").exists()
 
 
 def test_vco_sized_block_in_pairs(tmp_path):
@@ -309,15 +306,8 @@ def test_pll_vco_gate_straps_are_narrow(pll_vco):
 
 def label_points(path, cell):
     """Each label of the top cell with its layer and position."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.cell(cell)
-    points = {}
-    for metal, (number, datatype) in LABEL.items():
-        for shape in top.shapes(layout.layer(number, datatype)).each():
-            if shape.is_text():
-                points[shape.text.string] = (metal, shape.text.trans.disp.x, shape.text.trans.disp.y)
-    return points
+    _, _, labels = top_labels(path, cell)
+    return {text.string: (metal, text.trans.disp.x, text.trans.disp.y) for metal, text in labels}
 
 
 def probe_nets(path, cell, points):
