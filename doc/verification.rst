@@ -9,7 +9,7 @@ You can run one bench at one corner while you work on the design::
 
 Two runs of one bench at the same time need their own folders, which you give with ``--out``.
 
-To read a run folder again without simulating, set ``SIGNOFF_DIR`` to it and run the bench's post script by hand (for example ``python -m bhilo.vcomeasure start ramp``).
+To read a run folder again without simulating, set ``SIGNOFF_DIR`` to it and run the bench's post script (for example ``python -m bhilo.vcomeasure start ramp``).
 
 VCO benches
 -----------
