@@ -7,7 +7,8 @@ cd "$(dirname "$0")/.."
 
 work=build/cost
 mkdir -p "$work"
-echo "set num_threads=1" > "$work/.spiceinit"
+# run ngspice with the kit's own settings, as signoff does, on one thread
+{ cat "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit"; echo "set num_threads=1"; } > "$work/.spiceinit"
 
 # extract the drawn VCO with signoff's own extraction
 signoff extract signoff/pll.toml pll_vco > "$work/extract.txt"

@@ -25,7 +25,7 @@ Cost of a simulated microsecond
      - 52 devices
      - 655.5 MHz
 
-The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement. Note that ``bench/vco_cost.sh`` gives ngspice a ``.spiceinit`` with only ``set num_threads=1``, without the kit's ``set ngbehavior=hsa``, which changes how ngspice reads a device of several fingers, so its frequencies are not those that signoff's benches give for the same netlist.
+The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement. Note that the script at commit e7269af gave ngspice a ``.spiceinit`` with only ``set num_threads=1``, without the kit's ``set ngbehavior=hsa``, which changes how ngspice reads a device of several fingers, so the frequencies in this table are not those that signoff's benches give for the same netlist. The script now reads the kit's settings first, and this table has not been made again with it.
 
 Sign-off checks
 ---------------

@@ -38,7 +38,10 @@ def run_deck(folder, netlist, control):
         f".temp 27\n.param vdd={VDD}\n"
         + bench_circuit().split("\n", 1)[1]
         + control + "\n.end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # run ngspice with the kit's own settings, as signoff does, on one thread
+    kit_settings = Path(pdk) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    assert kit_settings.is_file(), f"{kit_settings} is missing"
+    (folder / ".spiceinit").write_text(kit_settings.read_text() + "set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=900)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
