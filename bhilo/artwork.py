@@ -213,7 +213,6 @@ def draw_block(top, placement, routing):
     """Draw the placed and routed rows into top; return what the rings and ports need."""
     left = routing.spines[placement.ground] - SPINE // 2
     right = routing.spines[placement.power] + SPINE // 2
-    supplies = {net: x for net, x in routing.spines.items() if net in (placement.ground, placement.power)}
 
     # draw each row
     rails, wells = [], []
@@ -222,7 +221,7 @@ def draw_block(top, placement, routing):
         rails.append(draw_strip(top, channel, left, right))
         wells.append(draw_wells(top, channel, left, right))
         draw_bars(top, channel)
-        draw_tracks(top, channel, supplies)
+        draw_tracks(top, channel, routing.spines)
 
     # join the wells of neighbouring pfet rows
     for lower, upper in zip(wells, wells[1:]):

@@ -8,17 +8,13 @@ from bhilo.layers import CUT_RULES, DRAWING, LABEL, PIN
 GRID = 5
 
 
-def _nm(value):
-    return int(round(value * 1000))
-
-
 # contacts and their enclosures, from the kit's cut rules
-LICON = _nm(CUT_RULES["licon"][0])
-LICON_SPACE = _nm(CUT_RULES["licon"][1])
-LICON_IN_TAP = _nm(CUT_RULES["licon"][2][0])
-MCON = _nm(CUT_RULES["mcon"][0])
-MCON_SPACE = _nm(CUT_RULES["mcon"][1])
-MCON_IN_MET1 = _nm(CUT_RULES["mcon"][3][0])
+LICON = draw.nm(CUT_RULES["licon"][0])
+LICON_SPACE = draw.nm(CUT_RULES["licon"][1])
+LICON_IN_TAP = draw.nm(CUT_RULES["licon"][2][0])
+MCON = draw.nm(CUT_RULES["mcon"][0])
+MCON_SPACE = draw.nm(CUT_RULES["mcon"][1])
+MCON_IN_MET1 = draw.nm(CUT_RULES["mcon"][3][0])
 
 # smallest strap: licon with its tap enclosure on both sides (licon.5a)
 MIN_WIDTH = LICON + 2 * LICON_IN_TAP
