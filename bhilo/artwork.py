@@ -159,6 +159,18 @@ def draw_spines(top, routing, rails):
     return spines
 
 
+def draw_macro_rails(top, routing, spines):
+    """Extend each macro's supply rails sideways onto the spine of their net."""
+    for channel in routing.channels:
+        for part, fp, x in channel.row.placed:
+            for rail in fp.rails:
+                box = channel.to_global(rail.box.moved(x, 0))
+                spine = spines[rail.terminal]
+                reach = box + db.Box(spine.left, box.bottom, spine.right, box.top)
+                draw.rect(top, "met1", reach)
+                draw.via(top, "met1", "met2", (reach & spine).enlarged(-100, -100), along="y")
+
+
 def draw_jumpers(top, routing):
     for net, x in routing.jumpers.items():
         ys = [channel.track_y(track) for channel in routing.channels for track in channel.tracks
@@ -232,6 +244,7 @@ def draw_block(top, placement, routing):
 
     # join the rows
     spines = draw_spines(top, routing, rails)
+    draw_macro_rails(top, routing, spines)
     draw_jumpers(top, routing)
     draw_pairs(top, routing, placement.pairs)
     close_notches(top)

@@ -7,9 +7,10 @@ import time
 from pathlib import Path
 
 from . import draw, magic, netlist
+from . import ring as ringlib
 from .block import lay_out
 from .footprint import BlockError, measure
-from .placement import product_hints, read_hints
+from .placement import Macro, product_core, product_hints, read_hints
 
 
 def drawing_of(device):
@@ -23,23 +24,34 @@ def drawing_of(device):
 
 
 def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=True, hints=None, macros=(),
-          log=print):
+          core=None, log=print):
     """Build one block from its netlist and write its GDS; return a summary.
 
-    Without hints a product cell takes its row order from bhilo/cells/CELL.py
-    where that exists.
+    Without hints a product cell takes its row order and its ring core from
+    bhilo/cells/CELL.py where that exists.
     """
     start = time.time()
     log(f"[{cell}] reading {netlist_path}")
     circuit = netlist.read(netlist_path, cell)
     log(f"[{cell}] {len(circuit.devices)} devices, ports {' '.join(circuit.ports)}")
 
+    # a ring core, where the cell has one, takes its devices out of the rows
+    if core is None and hints is None:
+        core = product_core(cell)
+    plan = None
+    if core is not None:
+        plan = ringlib.plan(circuit, core)
+        log(f"[{cell}] ring core of {len(plan.devices)} devices in {len(plan.groups)} groups")
+        circuit = dataclasses.replace(circuit, devices={name: device for name, device in circuit.devices.items()
+                                                        if name not in plan.devices})
+
     # draw each distinct device once
     folder = Path(build_dir) / cell
     folder.mkdir(parents=True, exist_ok=True)
     drawings = {name: drawing_of(device) for name, device in circuit.devices.items()}
-    log(f"[{cell}] drawing {len(set(drawings.values()))} distinct devices with magic")
-    files = magic.draw(drawings.values(), folder / "devices", kit=kit)
+    wanted = list(drawings.values()) + (plan.drawings if plan else [])
+    log(f"[{cell}] drawing {len(set(wanted))} distinct devices with magic")
+    files = magic.draw(wanted, folder / "devices", kit=kit)
 
     # read them into one layout
     layout = draw.new_layout()
@@ -65,6 +77,11 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=T
         cell_copy = layout.create_cell(part.footprint.cell.name)
         cell_copy.copy_tree(part.footprint.cell)
         copied.append(dataclasses.replace(part, footprint=dataclasses.replace(part.footprint, cell=cell_copy)))
+    if plan is not None:
+        cells = {drawing: layout.cell(drawing.cell) for drawing in plan.drawings}
+        footprint = ringlib.build_core(layout, f"{cell}_core", plan, cells)
+        nets = {pin.terminal: pin.terminal for pin in footprint.pins}
+        copied.append(Macro(core["name"], "n", nets, footprint))
     top = layout.create_cell(cell)
 
     # place, route and label

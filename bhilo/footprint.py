@@ -25,6 +25,9 @@ POLY_RESISTOR = (66, 13)
 # layers on which a macro may offer a pin, below the channel's metal-3 tracks
 MACRO_PIN_LAYERS = ("met1", "met2")
 
+# a macro's own metal 3 stays this far below its top, clear of the channel's tracks
+MACRO_MET3_CLEAR = 1000
+
 
 class BlockError(Exception):
     pass
@@ -55,6 +58,7 @@ class Footprint:
     kind: str = "mos"
     halo: int = 0
     pins: list = field(default_factory=list)
+    rails: list = field(default_factory=list)
 
     def boxes(self, *terminals):
         return [pin.box for pin in self.pins if pin.terminal in terminals]
@@ -176,12 +180,15 @@ def measure(cell, fingers=None):
     return Footprint(cell, shift, diff.width(), height, shift * cell.bbox(), nwell, pins=pins)
 
 
-def macro(cell, pins):
-    """Footprint of a drawn macro with named pins.
+def macro(cell, pins, rails=None):
+    """Footprint of a drawn macro with named pins and supply rails.
 
     pins maps each pin name to (layer, box) in the cell's own frame. A pin is
     reached from the channel above it by a metal-2 stub, so the macro must
-    keep metal 2 clear above each pin and draw nothing on metal 3 or higher.
+    keep metal 2 clear above each pin, keep its metal 3 clear of its top edge
+    and draw nothing on metal 4 or higher. rails maps a supply net to a
+    metal-1 rail that runs from the macro's left edge to its right edge, which
+    the block extends sideways to that supply's spine.
     """
     if not pins:
         raise BlockError(f"macro {cell.name} has no pins")
@@ -189,9 +196,13 @@ def macro(cell, pins):
     if extent.empty():
         raise BlockError(f"macro {cell.name} is empty")
     layout = cell.layout()
-    for name in ("met3", "met4", "met5"):
+    for name in ("met4", "met5"):
         if not db.Region(cell.begin_shapes_rec(draw.layer(layout, name))).is_empty():
-            raise BlockError(f"macro {cell.name} draws on {name}, which the channel above it uses")
+            raise BlockError(f"macro {cell.name} draws on {name}, which the channel's columns use")
+    metal3 = db.Region(cell.begin_shapes_rec(draw.layer(layout, "met3")))
+    if not metal3.is_empty() and metal3.bbox().top > extent.top - MACRO_MET3_CLEAR:
+        raise BlockError(f"macro {cell.name} draws metal 3 within {MACRO_MET3_CLEAR} nm of its top, "
+                         f"where the channel's tracks run")
     shift = db.Trans(-extent.left, -extent.bottom)
     placed = []
     for name, (layer, box) in pins.items():
@@ -200,6 +211,16 @@ def macro(cell, pins):
         if not extent.contains(box.p1) or not extent.contains(box.p2):
             raise BlockError(f"macro {cell.name}: pin {name} at {box} lies outside the cell")
         placed.append(Pin(name, layer, shift * box))
+    supplies = []
+    for name, (layer, box) in (rails or {}).items():
+        if layer != "met1":
+            raise BlockError(f"macro {cell.name}: rail {name} is on {layer}, not on met1")
+        if not extent.contains(box.p1) or not extent.contains(box.p2):
+            raise BlockError(f"macro {cell.name}: rail {name} at {box} lies outside the cell")
+        if box.left != extent.left or box.right != extent.right:
+            raise BlockError(f"macro {cell.name}: rail {name} does not run from edge to edge")
+        supplies.append(Pin(name, layer, shift * box))
     nwell = db.Region(cell.begin_shapes_rec(draw.layer(layout, "nwell"))).merged().bbox()
     nwell = None if nwell.empty() else shift * nwell
-    return Footprint(cell, shift, extent.width(), extent.height(), shift * extent, nwell, "macro", 0, placed)
+    return Footprint(cell, shift, extent.width(), extent.height(), shift * extent, nwell, "macro", 0, placed,
+                     supplies)

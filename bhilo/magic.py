@@ -35,7 +35,7 @@ class Drawing:
     def cell(self):
         short = self.model.replace("sky130_fd_pr__", "")
         size = f"w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
-        extra = "".join(f"_{key}{value}" for key, value in self.options)
+        extra = "".join(f"_{key}{value}" for key, value in self.options).replace("-", "m").replace("+", "p")
         return f"{short}_{size}{extra}"
 
 

@@ -58,8 +58,13 @@ def lines_of(text, path):
     return joined
 
 
-def read(path):
-    """Sum each net's capacitance to every other net; return {net: farads}."""
+def read(path, twice=()):
+    """Sum each net's capacitance to every other net; return {net: farads}.
+
+    Coupling between the two nets of a pair in twice counts twice for each,
+    as for antiphase nodes, which switch in opposite directions.
+    """
+    twice = {frozenset(pair) for pair in twice}
     path = Path(path)
     if not path.is_file():
         raise NetcapError(f"no extracted netlist at {path}")
@@ -92,6 +97,8 @@ def read(path):
         totals.setdefault(second, 0.0)
         if first == second:
             continue
+        if frozenset((first, second)) in twice:
+            value *= 2
         totals[first] += value
         totals[second] += value
 
@@ -114,9 +121,19 @@ def ranked(totals, nets=None):
     return sorted(chosen.items(), key=lambda item: (-item[1], item[0]))
 
 
-def report(path, nets=None):
-    rows = ranked(read(path), nets)
-    lines = [f"# wiring capacitance of {path}", f"# {COUNTING}", f"{'net':<16} {'fF':>9}"]
+def pair(text):
+    nets = text.split(":")
+    if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+        raise argparse.ArgumentTypeError(f"{text!r} is not two nets joined by a colon")
+    return tuple(nets)
+
+
+def report(path, nets=None, twice=()):
+    rows = ranked(read(path, twice), nets)
+    lines = [f"# wiring capacitance of {path}", f"# {COUNTING}"]
+    if twice:
+        lines.append("# coupling counted twice between " + ", ".join(f"{a} and {b}" for a, b in twice))
+    lines.append(f"{'net':<16} {'fF':>9}")
     lines += [f"{net:<16} {value * 1e15:9.3f}" for net, value in rows]
     return "\n".join(lines)
 
@@ -126,9 +143,11 @@ def main(argv=None):
                                      description="Print each net's total wiring capacitance in an extracted netlist.")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="*")
+    parser.add_argument("--twice", type=pair, action="append", default=[], metavar="A:B",
+                        help="count the coupling between nets A and B twice (antiphase nodes)")
     args = parser.parse_args(argv)
     try:
-        print(report(args.netlist, args.nets))
+        print(report(args.netlist, args.nets, args.twice))
     except NetcapError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

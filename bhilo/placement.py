@@ -77,22 +77,33 @@ def supplies(circuit):
 
 def read_hints(path):
     """Row order from a hint file, a Python module whose ROWS lists each row bottom to top."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no row hint at {path}")
-    spec = importlib.util.spec_from_file_location(f"hint_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = read_module(path)
     rows = getattr(module, "ROWS", None)
     if rows is None:
         raise BlockError(f"{path} has no ROWS")
     return rows
 
 
+def read_module(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no row hint at {path}")
+    spec = importlib.util.spec_from_file_location(f"hint_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def product_hints(cell):
     """Row order of a product cell from bhilo/cells/CELL.py, or None where it has none."""
     path = CELLS / f"{cell}.py"
     return read_hints(path) if path.is_file() else None
+
+
+def product_core(cell):
+    """Ring core of a product cell from CORE in bhilo/cells/CELL.py, or None where it has none."""
+    path = CELLS / f"{cell}.py"
+    return getattr(read_module(path), "CORE", None) if path.is_file() else None
 
 
 class Placer:

@@ -4,8 +4,7 @@ import klayout.db as db
 import pytest
 
 from bhilo import build, draw, magic, netlist
-from bhilo.artwork import STRAP
-from bhilo.footprint import BAR_HEIGHT, BlockError, macro
+from bhilo.footprint import BlockError, macro
 from bhilo.layers import DRAWING, LABEL, PIN
 from bhilo.placement import Macro, read_hints
 
@@ -274,34 +273,33 @@ def pll_vco(tmp_path_factory):
     return folder, summary
 
 
-def test_pll_vco_hint_pairs_every_ring_inverter(pll_vco):
+def test_pll_vco_core_holds_the_ring(pll_vco):
     folder, summary = pll_vco
     placement = summary["layout"].placement
     found = labelled_ports(folder / "pll_vco.gds", "pll_vco")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
-    assert [row[0] for row in summary["rows"]] == ["n", "n", "p", "p"]
-    assert summary["area_um2"] < 1300
-    wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
-              for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
-    print(f"{len(placement.pairs)} pairs")
-    assert wanted.items() <= placement.pairs.items()
+    assert summary["area_um2"] < 1500
+    placed = {part.name for row in placement.rows for part, _, _ in row.placed}
+    nodes = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
+    ring = {name for name, device in netlist.read(PLL_VCO, "pll_vco").devices.items() if device.nets["d"] in nodes}
+    print(f"rows {summary['rows']}, {len(ring)} ring devices")
+    assert "CORE" in placed and len(ring) == 36
+    assert not placed & ring
 
 
-def test_pll_vco_gate_straps_are_narrow(pll_vco):
+def test_pll_vco_core_rails_reach_the_spines(pll_vco):
     folder, summary = pll_vco
     laid = summary["layout"]
-    layout = db.Layout()
-    layout.read(str(folder / "pll_vco.gds"))
-    top = layout.cell("pll_vco")
-    met1 = [shape.box for shape in top.shapes(layout.layer(*DRAWING["met1"])).each() if shape.is_box()]
-    where = {part.name: (fp, x) for row in laid.placement.rows for part, fp, x in row.placed}
-    for name in laid.placement.pairs:
-        fp, x = where[name]
-        centre = x + fp.gate.x
-        straps = [b for b in met1 if b.left == centre - STRAP // 2 and b.right == centre + STRAP // 2
-                  and b.height() > BAR_HEIGHT]
-        print(f"{name}: {len(straps)} strap {STRAP} nm wide at x = {centre}")
-        assert len(straps) == 1
+    (channel, fp, x), = [(channel, fp, x) for channel in laid.routing.channels
+                         for part, fp, x in channel.row.placed if part.name == "CORE"]
+    points = []
+    for rail in fp.rails:
+        box = channel.to_global(rail.box.moved(x, 0))
+        spine = laid.artwork.spines[rail.terminal]
+        print(f"{rail.terminal} rail at y = {box.center().y} against its spine at x = {spine.center().x}")
+        points += [("met1", box.center().x, box.center().y), ("met2", spine.center().x, spine.center().y)]
+    vdd_rail, vdd_spine, vss_rail, vss_spine = probe_nets(folder / "pll_vco.gds", "pll_vco", points)
+    assert vdd_rail == vdd_spine and vss_rail == vss_spine and vdd_rail != vss_rail
 
 
 def label_points(path, cell):

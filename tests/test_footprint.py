@@ -67,11 +67,11 @@ def test_riser_missing_on_a_resistor():
     assert footprint([db.Box(30, 0, 260, 1000)], kind="res").riser is None
 
 
-def macro_cell(layers=("met1",)):
+def macro_cell(layers=("met1",), top=1100):
     layout = draw.new_layout()
     LAYOUTS.append(layout)
     cell = layout.create_cell("plate")
-    draw.rect(cell, "met1", (100, 100, 2100, 1100))
+    draw.rect(cell, "met1", (100, 100, 2100, top))
     for name in layers[1:]:
         draw.rect(cell, name, (200, 200, 600, 600))
     return cell
@@ -90,9 +90,33 @@ def test_macro_pins_in_the_row_frame():
     ({}, ("met1",), "no pins"),
     ({"A": ("met3", db.Box(100, 700, 500, 1100))}, ("met1",), "is on met3"),
     ({"A": ("met1", db.Box(100, 700, 500, 1200))}, ("met1",), "outside the cell"),
-    ({"A": ("met1", db.Box(100, 700, 500, 1100))}, ("met1", "met3"), "draws on met3"),
+    ({"A": ("met1", db.Box(100, 700, 500, 1100))}, ("met1", "met3"), "metal 3 within"),
+    ({"A": ("met1", db.Box(100, 700, 500, 1100))}, ("met1", "met4"), "draws on met4"),
 ])
 def test_macro_refused(pins, layers, message):
     print(f"a macro that the channel can't reach must fail: {message}")
     with pytest.raises(BlockError, match=message):
         macro(macro_cell(layers), pins)
+
+
+def test_macro_keeps_metal3_low():
+    print("metal 3 a micrometre or more below a macro's top is its own")
+    fp = macro(macro_cell(("met1", "met3"), top=1600), {"A": ("met1", db.Box(100, 1200, 500, 1600))})
+    assert fp.height == 1500
+
+
+def test_macro_rails_in_the_row_frame():
+    print("a macro's supply rails move with it to the row frame")
+    fp = macro(macro_cell(), {"A": ("met1", db.Box(100, 700, 500, 1100))}, {"VSS": ("met1", db.Box(100, 100, 2100, 400))})
+    assert [(rail.terminal, rail.layer, rail.box) for rail in fp.rails] == [("VSS", "met1", db.Box(0, 0, 2000, 300))]
+
+
+@pytest.mark.parametrize("rails, message", [
+    ({"VSS": ("met2", db.Box(100, 100, 2100, 400))}, "not on met1"),
+    ({"VSS": ("met1", db.Box(100, 100, 2000, 400))}, "edge to edge"),
+    ({"VSS": ("met1", db.Box(100, 100, 2100, 1200))}, "outside the cell"),
+])
+def test_macro_rail_refused(rails, message):
+    print(f"a rail that the block can't carry to its spine must fail: {message}")
+    with pytest.raises(BlockError, match=message):
+        macro(macro_cell(), {"A": ("met1", db.Box(100, 700, 500, 1100))}, rails)

@@ -126,3 +126,26 @@ def test_command_line_error(tmp_path, capsys):
     print("python -m bhilo.netcap on a missing netlist")
     assert netcap.main([str(tmp_path / "none.spice")]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("twice", [[("Y", "A")], [("A", "Y")]])
+def test_antiphase_coupling_counts_twice(twice):
+    print(f"coupling between {twice[0][0]} and {twice[0][1]} counted twice for both")
+    totals = {net: value * 1e15 for net, value in netcap.read(f"{CASES}/netcap_rc.spice", twice).items()}
+    assert totals["Y"] == pytest.approx(0.15 + 0.25 + 2 * 0.2)
+    assert totals["A"] == pytest.approx(2 * 0.2 + 0.1 + 0.03)
+    assert totals["VSS"] == pytest.approx(0.15 + 0.25 + 0.03)
+
+
+def test_twice_on_the_command_line(capsys):
+    print("python -m bhilo.netcap --twice Y:A")
+    assert netcap.main([f"{CASES}/netcap_rc.spice", "Y", "--twice", "Y:A"]) == 0
+    out = capsys.readouterr().out
+    assert "counted twice between Y and A" in out and "0.800" in out
+
+
+@pytest.mark.parametrize("text", ["Y", "Y:", "Y:Y", "Y:A:B"])
+def test_twice_garbled(text, capsys):
+    print(f"a garbled pair {text!r} must fail")
+    with pytest.raises(SystemExit):
+        netcap.main([f"{CASES}/netcap_rc.spice", "--twice", text])

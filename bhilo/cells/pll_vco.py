@@ -1,29 +1,26 @@
-"""Row placement of pll_vco"""
+"""Row placement and ring core of pll_vco"""
 
-
-# The bias devices and the foot take the bottom row, the bias pfets the top
-# row. The ring's 18 inverters sit in one column each, nfet under pfet, so the
-# ring nodes stay in the channel between the two ring rows. Every ring node
-# reaches all five others through some inverter, so no order keeps them all
-# short. This one was found by searching column orders for the least summed
-# span of the six nodes, and after extraction it left 0.8 fF less on the
-# average node than keeping each stage together. Each column is named by its
-# kind (main, feed-forward, keeper), half and stage.
-COLUMNS = ["MB2", "MB1", "MB3", "KB3", "KA3", "FB2", "FA3", "FB3", "FA2",
-           "KA1", "FB1", "KB1", "FA1", "KA2", "KB2", "MA1", "MA3", "MA2"]
-
-
-def ring_row(kind):
-    names = []
-    for column in COLUMNS:
-        role, half, stage = column
-        names.append(f"XM{kind}{half}{stage}" if role == "M" else f"XM{role}{kind}{half}{stage}")
-    return names
-
+# The ring, its foot, the comparator and the CLK buffer are drawn as one core
+# by bhilo.ring, each node's devices in one group. The ring nodes and the
+# devices inside each group are ordered for the least summed span of the ring
+# nodes' gate-zone tracks, and the comparator and buffer follow the last stage.
+CORE = {
+    "name": "CORE",
+    "foot": "XMF",
+    "groups": ["rb3", "ra1", "rb2", "ra2", "rb1", "ra3", "CA", "CB", "CC", "CLK"],
+    "order": {
+        "rb3": ["XMKNB3", "XMNB3", "XMFNB3"],
+        "ra1": ["XMNA1", "XMFNA1", "XMKNA1"],
+        "rb2": ["XMNB2", "XMFNB2", "XMKNB2"],
+        "ra2": ["XMKNA2", "XMNA2", "XMFNA2"],
+        "rb1": ["XMKNB1", "XMNB1", "XMFNB1"],
+        "ra3": ["XMFNA3", "XMNA3", "XMKNA3"],
+    },
+    "partners": [["ra1", "rb1"], ["ra2", "rb2"], ["ra3", "rb3"]],
+}
 
 ROWS = [
-    ["XMB", "XMLIM", "XMV", "XMBN", "XMD", "XMF"],
-    ["XMO2N", "XMO1N", "XMCNB", "XMCNA"] + ring_row("N"),
-    ["XMO2P", "XMO1P", "XMCPB", "XMCPA"] + ring_row("P"),
+    ["XMB", "XMLIM", "XMV", "XMBN", "XMD"],
+    ["CORE"],
     ["XMPC", "XMPM"],
 ]
