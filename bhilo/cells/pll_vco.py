@@ -19,8 +19,9 @@ CORE = {
     "partners": [["ra1", "rb1"], ["ra2", "rb2"], ["ra3", "rb3"]],
 }
 
+# The bias nfets share the core's row on its left, under the ground rail that
+# the core carries out to the left spine.
 ROWS = [
-    ["XMB", "XMLIM", "XMV", "XMBN", "XMD"],
-    ["CORE"],
+    ["XMB", "XMLIM", "XMV", "XMBN", "XMD", "CORE"],
     ["XMPC", "XMPM"],
 ]
