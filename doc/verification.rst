@@ -45,7 +45,7 @@ The start measure is told the kind of its bench (``start ramp`` or ``start equal
 
 Kvco at a lock point is the slope of the segment between two neighbouring tuning points that brackets 640 or 960 MHz, and the lock point is found on that segment. Neighbours are paired along the whole tuning curve in order of VCTRL. A segment with an end that has no value is not used, so a stalled point is never bridged by its two neighbours. Where no segment brackets the target, neither the lock point nor Kvco is printed.
 
-The measure is compared with a second simulation in ``tests/test_vco_bench.py``, which runs ngspice with the kit's own settings (its ``spinit``), as signoff does. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
+The measure is compared with a second simulation in ``tests/test_vco_bench.py``, which runs ngspice with the kit's own settings (its ``spinit``) and the options of ``[spice]`` in ``signoff/pll.toml``, as signoff does. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
 
 Lock bench
 ----------

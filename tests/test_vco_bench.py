@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "pll_vco.spice"
 STARVED = ROOT / "tests" / "cases" / "starved_ring.spice"
 BENCH = ROOT / "bench" / "vco.spice"
+CONFIG = ROOT / "signoff" / "pll.toml"
 VDD = 1.2
 COMPARED_POINTS = ["0.6", "0.7"]
 
@@ -25,16 +27,18 @@ def bench_circuit():
 
 
 def run_deck(folder, netlist, control):
-    """Run the bench circuit at tt with the given control block; return ngspice's output."""
+    """Run the bench circuit at tt with the given control block and signoff's options; return ngspice's output."""
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set"
     assert shutil.which("ngspice"), "ngspice is not installed"
     assert netlist.is_file(), f"{netlist} is missing; run make first"
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
     deck = folder / "run.sp"
     deck.write_text(
         "* VCO bench, second simulation\n"
         f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
         f".include {netlist}\n"
+        f".option {options}\n"
         f".temp 27\n.param vdd={VDD}\n"
         + bench_circuit().split("\n", 1)[1]
         + control + "\n.end\n")
