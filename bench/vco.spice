@@ -5,7 +5,11 @@
 Vdd VDD 0 {vdd}
 Ibias VDD IBIAS 20u
 Vctrl VCTRL 0 0
-XDUT VDD 0 IBIAS VCTRL CLK pll_vco
+
+* The VCO's own supply current flows through Vidd. IBIAS and the divider
+* stand-in are fed from VDD outside it.
+Vidd VDD VDUT 0
+XDUT VDUT 0 IBIAS VCTRL CLK pll_vco
 Ikick 0 xdut.ra1 pulse(0 10u 1n 10p 10p 50p 1)
 
 * divider stand-in, two inverters on CLK each driving one more
@@ -27,14 +31,14 @@ op
 let supply = v(vdd)
 alter vctrl dc = $&supply
 tran 20p 60n
-wrdata clk_top v(clk) v(vctrl) v(vdd)
+wrdata clk_top v(clk) v(vctrl) v(vdd) i(vidd)
 destroy all
 
 * sweep VCTRL, one transient from the operating point each
 foreach vc 0 0.2 0.3 0.45 0.55 0.65 0.75 0.85 1.0
   alter vctrl dc = $vc
   tran 20p 60n
-  wrdata clk_$vc v(clk) v(vctrl) v(vdd)
+  wrdata clk_$vc v(clk) v(vctrl) v(vdd) i(vidd)
   destroy all
 end
 .endc

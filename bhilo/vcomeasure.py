@@ -26,7 +26,13 @@ NAMED_POINTS = {
 # lock points, N times the 40 MHz reference
 LOCK_POINTS = {"n16": 640.0, "n24": 960.0}
 
+# frequency of the supply-current row, N = 20
+SUPPLY_POINT_MHZ = 800.0
+
 HEADER = ["time", "v(clk)", "v(vctrl)", "v(vdd)"]
+
+# tuning records also hold the VCO's own supply current
+TUNE_HEADER = HEADER + ["i(vidd)"]
 
 # start benches, named as the decks name their records
 START_KINDS = ("ramp", "equal")
@@ -113,30 +119,81 @@ def rising_edges(time, clk, supply):
     return edges
 
 
-def clock_frequency(time, clk, supply):
-    """CLK frequency in MHz over the second half of a record, or None unless CLK swings fully."""
+def counted_edges(time, clk, supply):
+    """Counted rising edges over the second half of a record, or None unless CLK swings fully."""
     time, clk, supply = window(time, clk, supply)
     if swing(clk, supply) < SWING_MIN:
         return None
     edges = rising_edges(time, clk, supply)
     if len(edges) < 3:
         return None
+    return edges
+
+
+def clock_frequency(time, clk, supply):
+    """CLK frequency in MHz over the second half of a record, or None unless CLK swings fully."""
+    edges = counted_edges(time, clk, supply)
+    if edges is None:
+        return None
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
 
 
-def lock_point(curve, target):
-    """VCTRL and Kvco (GHz/V) where a rising tuning curve first reaches the target in MHz.
+def average_between(time, signal, start, stop):
+    """Time average of a sampled signal from start to stop, linear between samples."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2 / (stop - start))
 
-    Neighbours are paired on the whole curve, so a segment that ends at a point
-    without a value is skipped rather than bridged across the stalled point."""
+
+def supply_current(time, clk, supply, current):
+    """Average supply current in uA over whole CLK periods, or None where CLK gives no frequency.
+
+    The periods run from the first to the last counted rising edge of the window
+    that the frequency is read in."""
+    edges = counted_edges(time, clk, supply)
+    if edges is None:
+        return None
+    return 1e6 * average_between(time, current, edges[0], edges[-1])
+
+
+def bracket(curve, target):
+    """The first two neighbours of a tuning curve, in order of VCTRL, whose frequencies rise through the target.
+
+    Each point starts with VCTRL and frequency. Neighbours are paired on the whole
+    curve, so a segment that ends at a point without a value is skipped rather than
+    bridged across the stalled point."""
     points = sorted(curve, key=lambda point: point[0])
-    for (v1, f1), (v2, f2) in zip(points, points[1:]):
-        if f1 is None or f2 is None:
+    for first, second in zip(points, points[1:]):
+        if first[1] is None or second[1] is None:
             continue
-        if f1 <= target < f2:
-            slope = (f2 - f1) / (v2 - v1)
-            return v1 + (target - f1) / slope, slope / 1000.0
+        if first[1] <= target < second[1]:
+            return first, second
     return None
+
+
+def lock_point(curve, target):
+    """VCTRL and Kvco (GHz/V) where a rising tuning curve first reaches the target in MHz."""
+    found = bracket(curve, target)
+    if found is None:
+        return None
+    (v1, f1, *_), (v2, f2, *_) = found
+    slope = (f2 - f1) / (v2 - v1)
+    return v1 + (target - f1) / slope, slope / 1000.0
+
+
+def current_at(curve, target):
+    """Supply current where a rising tuning curve of (VCTRL, MHz, uA) first reaches the target in MHz.
+
+    The current is interpolated linearly in frequency between the two points that
+    bracket the target."""
+    found = bracket(curve, target)
+    if found is None:
+        return None
+    (_, f1, i1), (_, f2, i2) = found
+    return i1 + (target - f1) / (f2 - f1) * (i2 - i1)
 
 
 def measure_tuning(folder):
@@ -151,12 +208,13 @@ def measure_tuning(folder):
     if foreign:
         raise MeasureError(f"{folder}: record {' '.join(foreign)} is not one of the vco bench")
     for point in TUNE_POINTS:
-        time, clk, vctrl, supply = read_record(Path(folder) / f"clk_{point}")
+        time, clk, vctrl, supply, current = read_record(Path(folder) / f"clk_{point}", TUNE_HEADER)
         share = swing(*window(time, clk, supply)[1:])
         frequency = clock_frequency(time, clk, supply)
+        average = supply_current(time, clk, supply, current)
         swings.append(share)
-        curve.append((float(vctrl[-1]), frequency))
-        table.append((point, float(vctrl[-1]), share, frequency))
+        curve.append((float(vctrl[-1]), frequency, average))
+        table.append((point, float(vctrl[-1]), share, frequency, average))
         supply_end = supply[-1]
 
     for name, point in NAMED_POINTS.items():
@@ -165,12 +223,16 @@ def measure_tuning(folder):
             figures[name] = frequency
 
     figures["swing_min_pct"] = 100.0 * min(swings)
-    figures["stalled_points"] = sum(1 for _, frequency in curve if frequency is None)
+    figures["stalled_points"] = sum(1 for point in curve if point[1] is None)
 
     for label, target in LOCK_POINTS.items():
         found = lock_point(curve, target)
         if found is not None:
             figures[f"vlock_{label}_v"], figures[f"kvco_{label}_ghz_per_v"] = found
+
+    current = current_at(curve, SUPPLY_POINT_MHZ)
+    if current is not None:
+        figures["idd_800_ua"] = current
 
     return figures, table, supply_end
 
@@ -234,10 +296,11 @@ def main(argv=None):
             print(f"* reading the tuning records in {folder}")
             figures, table, supply_end = measure_tuning(folder)
             print(f"* VDD {supply_end:.3f} V")
-            print("* VCTRL (V)  swing (%)  f (MHz)")
-            for _, volts, share, frequency in table:
+            print("* VCTRL (V)  swing (%)  f (MHz)  IDD (uA)")
+            for _, volts, share, frequency, current in table:
                 shown = "no value" if frequency is None else f"{frequency:.1f}"
-                print(f"* {volts:8.3f}  {100 * share:8.1f}  {shown}")
+                shown_current = "no value" if current is None else f"{current:.1f}"
+                print(f"* {volts:8.3f}  {100 * share:8.1f}  {shown:>8}  {shown_current:>8}")
             for name, value in figures.items():
                 print(f"{name} = {format_value(value)}")
         else:

@@ -14,7 +14,7 @@ To read a run folder again without simulating, set ``SIGNOFF_DIR`` to it and run
 VCO benches
 -----------
 
-All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-in for the divider's first stage: two kit inverters on CLK (nfet_01v8_lvt 1/0.15 um, pfet_01v8_lvt 2/0.35 um), each driving one more.
+All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-in for the divider's first stage: two kit inverters on CLK (nfet_01v8_lvt 1/0.15 um, pfet_01v8_lvt 2/0.35 um), each driving one more. In the vco bench the VCO's VDD pin alone is fed through a 0 V source (``Vidd``), so its current is the VCO's own, including the CLK buffer that drives the stand-in, and excludes IBIAS and the stand-in.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,8 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
      - Figures
    * - vco
      - VCTRL at 0, 0.2, 0.3, 0.45, 0.55, 0.65, 0.75, 0.85 and 1.0 V and at VDD. Each point starts from the DC operating point and is disturbed only by a 10 uA, 50 ps current pulse into ring node ``ra1`` at 1 ns. Each run lasts 60 ns with a 20 ps maximum step.
-     - ``clk_0`` to ``clk_1.0``, ``clk_top``
-     - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz
+     - ``clk_0`` to ``clk_1.0``, ``clk_top``, each with CLK, VCTRL, VDD and the current of ``Vidd``
+     - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz, ``idd_800_ua`` (supply current at 800 MHz)
    * - vco_ramp
      - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 200 ns, VCTRL at 0.2 and 1.0 V.
      - ``start_ramp_0.2``, ``start_ramp_1.0``
@@ -45,7 +45,9 @@ The start measure is told the kind of its bench (``start ramp`` or ``start equal
 
 Kvco at a lock point is the slope of the segment between two neighbouring tuning points that brackets 640 or 960 MHz, and the lock point is found on that segment. Neighbours are paired along the whole tuning curve in order of VCTRL. A segment with an end that has no value is not used, so a stalled point is never bridged by its two neighbours. Where no segment brackets the target, neither the lock point nor Kvco is printed.
 
-The measure is compared with a second simulation in ``tests/test_vco_bench.py``, which runs ngspice with the kit's own settings (its ``spinit``) and the options of ``[spice]`` in ``signoff/pll.toml``, as signoff does. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
+The supply current of a tuning point is the average of the current of ``Vidd`` over whole CLK periods, from the first to the last counted rising edge of the half in which the frequency is read. It is integrated linearly between samples and printed in uA for each point, and a point without a frequency has no current. ``idd_800_ua`` is interpolated linearly in frequency between the two tuning points of the segment that first brackets 800 MHz, found as for a lock point, and it is not printed where no segment brackets 800 MHz.
+
+The measure is compared with a second simulation in ``tests/test_vco_bench.py``, which runs ngspice with the kit's own settings (its ``spinit``) and the options of ``[spice]`` in ``signoff/pll.toml``, as signoff does. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The bench's supply current at VCTRL = 0.65 V must agree within 2 % with ngspice's own ``meas tran avg`` of the current of ``Vidd`` in a second run of the same transient, between the same two edges. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
 
 Lock bench
 ----------

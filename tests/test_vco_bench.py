@@ -18,6 +18,7 @@ BENCH = ROOT / "bench" / "vco.spice"
 CONFIG = ROOT / "signoff" / "pll.toml"
 VDD = 1.2
 COMPARED_POINTS = ["0.6", "0.7"]
+CURRENT_POINT = "0.65"
 
 
 def bench_circuit():
@@ -69,7 +70,7 @@ def bench_tran():
 def short_run(vctrl):
     step, stop = bench_tran()
     return (f"alter vctrl dc = {vctrl}\ntran {step} {stop}\n"
-            f"wrdata clk_{vctrl} v(clk) v(vctrl) v(vdd)\n"
+            f"wrdata clk_{vctrl} v(clk) v(vctrl) v(vdd) i(vidd)\n"
             f"meas tran pp_{vctrl.replace('.', 'p')} pp v(clk) from={float(stop.rstrip('n')) / 2:g}n to={stop}\n"
             "destroy all\n")
 
@@ -83,7 +84,7 @@ def long_run(vctrl):
 
 
 def record_figures(folder, vctrl):
-    time, clk, _, supply = vcomeasure.read_record(folder / f"clk_{vctrl}")
+    time, clk, _, supply, _ = vcomeasure.read_record(folder / f"clk_{vctrl}", vcomeasure.TUNE_HEADER)
     share = vcomeasure.swing(*vcomeasure.window(time, clk, supply)[1:])
     return vcomeasure.clock_frequency(time, clk, supply), share
 
@@ -112,6 +113,28 @@ def test_frequency_and_kvco_against_long_run(tmp_path):
     _, bench_kvco = vcomeasure.lock_point([(volts, short) for volts, _, short in curve], target)
     print(f"Kvco: bench {bench_kvco:.3f} GHz/V, 200 cycles {long_kvco:.3f} GHz/V")
     assert bench_kvco == pytest.approx(long_kvco, rel=0.05)
+
+
+def test_supply_current_against_meas_avg(tmp_path):
+    print(f"bench supply current at {CURRENT_POINT} V against ngspice's meas avg over the same periods")
+    control = ".control\nset wr_singlescale\nset wr_vecnames\n" + short_run(CURRENT_POINT) + ".endc"
+    run_deck(tmp_path, NETLIST, control)
+    time, clk, _, supply, current = vcomeasure.read_record(tmp_path / f"clk_{CURRENT_POINT}",
+                                                           vcomeasure.TUNE_HEADER)
+    edges = vcomeasure.counted_edges(time, clk, supply)
+    assert edges is not None, f"CLK gives no frequency at {CURRENT_POINT} V"
+    bench_ua = vcomeasure.supply_current(time, clk, supply, current)
+
+    # run the same transient again and let ngspice average the current between the same edges
+    second = tmp_path / "meas"
+    second.mkdir()
+    step, stop = bench_tran()
+    control = (f".control\nalter vctrl dc = {CURRENT_POINT}\ntran {step} {stop}\n"
+               f"meas tran idd_avg avg i(vidd) from={edges[0]:.9e} to={edges[-1]:.9e}\n.endc")
+    meas_ua = 1e6 * measured(run_deck(second, NETLIST, control), "idd_avg")
+    print(f"{len(edges) - 1} periods from {1e9 * edges[0]:.3f} to {1e9 * edges[-1]:.3f} ns: "
+          f"bench {bench_ua:.2f} uA, meas avg {meas_ua:.2f} uA")
+    assert bench_ua == pytest.approx(meas_ua, rel=0.02)
 
 
 def test_stalled_ring_gives_no_value(tmp_path):

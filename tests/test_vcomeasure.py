@@ -13,11 +13,19 @@ VDD = 1.2
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def write_record(path, time, clk, vctrl=0.6, supply=VDD, sides=None):
-    header = vcomeasure.HEADER if sides is None else vcomeasure.START_HEADER
+def write_record(path, time, clk, vctrl=0.6, supply=VDD, sides=None, current=None):
+    """Write a record as the benches do; a tuning record if given a current, a start record if given sides."""
+    if sides is not None:
+        header = vcomeasure.START_HEADER
+    elif current is not None:
+        header = vcomeasure.TUNE_HEADER
+        current = np.broadcast_to(current, time.shape)
+    else:
+        header = vcomeasure.HEADER
     lines = [" ".join(header)]
     for index, (instant, value) in enumerate(zip(time, clk)):
         extra = "" if sides is None else f" {sides[0][index]:.9e} {sides[1][index]:.9e}"
+        extra += "" if current is None else f" {current[index]:.12e}"
         lines.append(f"{instant:.12e} {value:.9e} {vctrl:.6e} {supply:.6e}{extra}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -52,8 +60,10 @@ def pulses(starts):
     return time, VDD * shape
 
 
-def tuning_folder(folder, frequencies, swings=None):
+def tuning_folder(folder, frequencies, swings=None, currents=None):
+    """Write the vco bench's records, each with a steady supply current (300 uA unless given per point)."""
     swings = swings or {}
+    currents = currents or {}
     for point, frequency in zip(vcomeasure.TUNE_POINTS, frequencies):
         vctrl = VDD if point == "top" else float(point)
         if frequency is None:
@@ -61,7 +71,7 @@ def tuning_folder(folder, frequencies, swings=None):
             clk = VDD / 2 + 0.003 * np.sin(2 * np.pi * 7e9 * time)
         else:
             time, clk = square(frequency * 1e6, swing=swings.get(point, 1.0))
-        write_record(folder / f"clk_{point}", time, clk, vctrl=vctrl)
+        write_record(folder / f"clk_{point}", time, clk, vctrl=vctrl, current=currents.get(point, 300e-6))
     return folder
 
 
@@ -221,13 +231,15 @@ def test_least_swing_in_both_orders(tmp_path, low_point, high_point):
 
 
 def test_stalled_point_prints_no_frequency(tmp_path):
-    print("a stalled ring at 0.2 V leaves f_low_mhz out")
+    print("a stalled ring at 0.2 V leaves f_low_mhz and its supply current out")
     frequencies = tuning_frequencies()
     frequencies[vcomeasure.TUNE_POINTS.index("0.2")] = None
-    figures, _, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, frequencies))
+    figures, table, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, frequencies))
     assert "f_low_mhz" not in figures
     assert figures["stalled_points"] == 1
     assert figures["swing_min_pct"] < 1.0
+    row = table[vcomeasure.TUNE_POINTS.index("0.2")]
+    assert row[3] is None and row[4] is None
 
 
 def test_unexpected_tuning_record_fails(tmp_path):
@@ -392,10 +404,123 @@ def test_main_prints_zero_where_ra3_does_not_swing(tmp_path, monkeypatch, capsys
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    print("the post script prints name = number lines")
+    print("the post script prints name = number lines, and the supply current of each point")
     tuning_folder(tmp_path, tuning_frequencies())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert vcomeasure.main(["tune"]) == 0
     output = capsys.readouterr().out
     assert "f_low_mhz = " in output
     assert "kvco_n16_ghz_per_v = " in output
+    assert "idd_800_ua = 300\n" in output
+    assert "* VCTRL (V)  swing (%)  f (MHz)  IDD (uA)" in output
+    assert len([line for line in output.splitlines() if line.endswith("   300.0")]) == len(vcomeasure.TUNE_POINTS)
+
+
+# Supply current
+
+def spiky_current(time, frequency, steady, peak):
+    """A steady current plus a 100 ps triangle of the given peak at the start of every CLK period."""
+    offset = (time * frequency) % 1.0 / frequency
+    return steady + peak * np.clip(1.0 - np.abs(offset - 50e-12) / 50e-12, 0.0, None)
+
+
+def test_supply_current_over_whole_periods(tmp_path):
+    print("200 uA plus a 1 mA, 100 ps triangle every period of 800 MHz averages 240 uA")
+    time, clk = square(800e6, stop=80.9e-9)
+    current = spiky_current(time, 800e6, 200e-6, 1e-3)
+    path = write_record(tmp_path / "clk_0.6", time, clk, current=current)
+    time, clk, _, supply, current = vcomeasure.read_record(path, vcomeasure.TUNE_HEADER)
+    assert vcomeasure.supply_current(time, clk, supply, current) == pytest.approx(240.0, rel=1e-6)
+
+
+def test_supply_current_needs_a_frequency(tmp_path):
+    print("a clock at 79 % of VDD gives no supply current")
+    time, clk = square(800e6, swing=0.79)
+    path = write_record(tmp_path / "clk_0.6", time, clk, current=300e-6)
+    time, clk, _, supply, current = vcomeasure.read_record(path, vcomeasure.TUNE_HEADER)
+    assert vcomeasure.supply_current(time, clk, supply, current) is None
+
+
+def test_average_window_must_lie_inside_record():
+    print("an average over a window that leaves the record is an error")
+    time = np.linspace(0.0, 1e-9, 101)
+    signal = np.ones(time.size)
+    assert vcomeasure.average_between(time, signal, 0.2e-9, 0.7e-9) == pytest.approx(1.0)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        vcomeasure.average_between(time, signal, 0.5e-9, 1.1e-9)
+
+
+@pytest.mark.parametrize("curve", [
+    [(0.6, 700.0, 300.0), (0.7, 900.0, 500.0)],
+    [(0.7, 900.0, 500.0), (0.6, 700.0, 300.0)],
+])
+def test_current_interpolated_in_frequency(curve):
+    print(f"supply current at 800 MHz between two points, first point {curve[0]}")
+    assert vcomeasure.current_at(curve, 800.0) == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("curve", [
+    [(0.6, 780.0, 350.0), (0.7, 900.0, 300.0)],
+    [(0.7, 900.0, 300.0), (0.6, 780.0, 350.0)],
+])
+def test_current_falling_with_frequency_in_either_order(curve):
+    print(f"a current that falls as the frequency rises, first point {curve[0]}")
+    assert vcomeasure.current_at(curve, 800.0) == pytest.approx(350.0 - 50.0 * 20.0 / 120.0)
+
+
+@pytest.mark.parametrize("curve", [
+    [(0.6, 500.0, 200.0), (0.7, 799.0, 300.0)],
+    [(0.6, 801.0, 200.0), (0.7, 900.0, 300.0)],
+    [(0.6, 700.0, 300.0), (0.7, None, None), (0.8, 900.0, 500.0)],
+    [(0.6, 700.0, 300.0)],
+])
+def test_no_current_where_800_mhz_is_not_bracketed(curve):
+    print(f"no supply current from the curve {curve}")
+    assert vcomeasure.current_at(curve, 800.0) is None
+
+
+def test_current_at_first_crossing():
+    print("a curve that rises through 800 MHz twice gives the current at the first crossing")
+    curve = [(0.5, 700.0, 300.0), (0.6, 900.0, 500.0), (0.7, 750.0, 600.0), (0.8, 850.0, 700.0)]
+    assert vcomeasure.current_at(curve, 800.0) == pytest.approx(400.0)
+
+
+def test_tuning_figures_without_800_mhz(tmp_path):
+    print("a tuning curve that stays below 800 MHz prints no supply current")
+    frequencies = [100 + 70 * index for index in range(len(vcomeasure.TUNE_POINTS))]
+    figures, table, _ = vcomeasure.measure_tuning(tuning_folder(tmp_path, frequencies))
+    assert max(row[3] for row in table) < 800
+    assert "idd_800_ua" not in figures
+    assert all(row[4] == pytest.approx(300.0) for row in table)
+
+
+def test_tuning_record_without_current_fails(tmp_path):
+    print("a tuning record without the supply current column is an error")
+    tuning_folder(tmp_path, tuning_frequencies())
+    write_record(tmp_path / "clk_0.65", *square(700e6), vctrl=0.65)
+    with pytest.raises(MeasureError, match="clk_0.65: header is not .* i\\(vidd\\)"):
+        vcomeasure.measure_tuning(tmp_path)
+
+
+@pytest.mark.parametrize("value, message", [("abc", "unparsed"), ("nan", "not finite"), ("", "columns")])
+def test_garbled_current_fails(tmp_path, value, message):
+    print(f"a tuning record whose supply current reads '{value}' in one sample")
+    tuning_folder(tmp_path, tuning_frequencies())
+    path = tmp_path / "clk_0.65"
+    lines = path.read_text().splitlines()
+    fields = lines[3000].split()
+    lines[3000] = " ".join(fields[:-1] + [value])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        vcomeasure.measure_tuning(tmp_path)
+
+
+@pytest.mark.parametrize("current", [599.9, 600.1])
+def test_current_just_either_side_of_the_row(tmp_path, monkeypatch, capsys, current):
+    print(f"the post script prints idd_800_ua = {current} for {current} uA at the points around 800 MHz")
+    currents = {point: 100e-6 + 50e-6 * index for index, point in enumerate(vcomeasure.TUNE_POINTS)}
+    currents["0.65"] = currents["0.75"] = current * 1e-6
+    tuning_folder(tmp_path, tuning_frequencies(), currents=currents)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vcomeasure.main(["tune"]) == 0
+    assert f"idd_800_ua = {current}" in capsys.readouterr().out.splitlines()

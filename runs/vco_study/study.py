@@ -224,7 +224,7 @@ def shown(value, digits=0):
 
 def report_tune(folder):
     figures, table, _ = measure_tuning(folder)
-    points = " ".join(f"{volts:.2f}:{shown(frequency)}" for _, volts, _, frequency in table)
+    points = " ".join(f"{volts:.2f}:{shown(frequency)}" for _, volts, _, frequency, _ in table)
     kvco = " ".join(f"{label} {figures[f'kvco_{label}_ghz_per_v']:.2f}" if f"kvco_{label}_ghz_per_v" in figures
                     else f"{label} no value" for label in ("n16", "n24"))
     return f"f (MHz) at VCTRL {points}; Kvco (GHz/V) {kvco}; least swing {figures['swing_min_pct']:.1f} %"
