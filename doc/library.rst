@@ -1,7 +1,7 @@
 Layout library
 ==============
 
-The library lays out a block from the SPICE netlist that xschem writes for it, so every device size is entered once, in the schematic. Magic's sky130 generators draw the devices, and klayout.db places them in rows, wires every net, draws the rings and labels the ports.
+The library lays out a block from the SPICE netlist that xschem writes for it, so every device size is entered once, in the schematic. Magic's sky130 generators draw the devices, and klayout.db places them in rows, wires every net, draws the rings and labels the ports. A ring core is drawn by its own generator from the same netlist and placed as one macro.
 
 Building a block
 ----------------
@@ -52,7 +52,33 @@ A product block may have a row hint, ``bhilo/cells/CELL.py``, whose ``ROWS`` lis
 Macros
 ------
 
-A macro is a drawn cell that the placement treats as one wide device, for example a ring that its own generator draws. Make its footprint with ``bhilo.footprint.macro(cell, pins)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side and draw nothing on metal 3 or above, where the channel's tracks may cross it.
+A macro is a drawn cell that the placement treats as one wide device, for example the ring core below. Make its footprint with ``bhilo.footprint.macro(cell, pins, rails)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and ``rails`` maps a supply net to a metal-1 rail that runs from the macro's left edge to its right edge. Pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side, keep its own metal 3 at least 1 um from that edge and draw nothing on metal 4 or above, where the channel's columns may cross it. The artwork carries each rail sideways to its supply's spine (VSS to the left, VDD to the right) with a via array at the spine, so a rail must not meet any other metal 1 on its way there. Put a macro at the right end of its row when its VDD rail runs at the height of other devices in the row.
+
+Ring core
+---------
+
+``bhilo.ring`` draws a starved pseudo-differential ring, its foot, and the stages that follow the ring as one macro, from the block's netlist. A product block names its core in ``CORE`` in ``bhilo/cells/CELL.py``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - The macro's name, as the row hint lists it.
+   * - ``foot``
+     - The nfet whose drain is the ring's foot node and whose source is ground. Its gate is the core's bias pin.
+   * - ``groups``
+     - The nodes left to right. Each group holds every nfet and pfet whose drain is that node. Ring nodes come first, then nodes whose nfets take their source from ground (the comparator and the CLK buffer).
+   * - ``order``
+     - Optional, for each node, its nfets left to right.
+   * - ``partners``
+     - Optional, the antiphase pairs, whose gate-zone tracks are kept out of neighbouring slots where the order allows.
+
+The pfets lie in a row at the bottom with their gates up and the nfets in a mirrored row above them, so the gates of both rows face one gate zone. Each nfet is stacked over a pfet of the same finger count (those with the same gate first), and the stacked pairs of a group that share finger width, length and source are drawn as one device of several fingers, each finger with its own gate, so their drains are joined in diffusion. Metal 1 covers each drain only at its gate end, where a metal-2 bar joins the drains of a row and a metal-3 riser joins the two bars. A finger whose nfet and pfet share a gate has one metal-1 strap across the zone. The zone's metal-2 tracks join each node's riser to its gates. The foot node runs on a metal-2 rail over the nfet row, the foot lies above it with its gates facing down onto the bias bar, and the ground rail with its p+ tap strip closes the top. The VDD rail with its n+ tap strip, doubled in metal 2, closes the bottom. The bias pin and every node that leaves the core (for a VCO, CLK) rise on metal 2 to the top edge.
+
+``bhilo.ring.plan`` refuses a core that it can't draw: a foot that is not an nfet, a node not driven by both an nfet and a pfet, a node of the ring that leaves the core, or a net other than the supplies, the bias and a ground-sourced node that crosses the core's edge.
 
 Ring sizes
 ----------
@@ -76,4 +102,4 @@ The gap to the tap is 0.63 um rather than the diffusion spacing alone, because t
 Net capacitance
 ---------------
 
-``python -m bhilo.netcap FILE [NET ...]`` prints each net's total wiring capacitance in an extracted netlist, largest first. The pieces of a net that RC extraction splits (``NET__*``) count as the net, and a capacitor between two nets counts in full for both. Use it on the netlist that ``signoff extract signoff/pll.toml pll_vco`` writes to ``build/extracted/pll_vco.spice``.
+``python -m bhilo.netcap FILE [NET ...] [--twice A:B ...]`` prints each net's total wiring capacitance in an extracted netlist, largest first. The pieces of a net that RC extraction splits (``NET__*``) count as the net, and a capacitor between two nets counts in full for both. ``--twice`` counts the coupling between two nets twice for each, as for antiphase nodes, which switch in opposite directions. Use it on the netlist that ``signoff extract signoff/pll.toml pll_vco`` writes to ``build/extracted/pll_vco.spice``.
