@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Cost of a simulated microsecond of the VCO
-# Runs the vco bench's circuit at tt, VCTRL = 0.6 V, for 1 us on one thread, once on the
-# extracted netlist and once on the schematic netlist, and prints seconds per simulated us.
+# Runs the vco bench's circuit at tt, VCTRL = 0.6 V, for 1 us on one thread with the KLU
+# solver that signoff uses, once on the extracted netlist and once on the schematic netlist,
+# and prints seconds per simulated us.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -23,6 +24,7 @@ for view in extracted schematic; do
 * VCO cost, $view netlist
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $netlist
+.options klu
 .temp 27
 .param vdd=1.2
 $circuit
