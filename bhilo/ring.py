@@ -22,6 +22,7 @@ STRIP_GAP = 400
 BAR = 320
 BAR_END = 185
 DRAIN_PATCH = 400
+DRAIN_END = 100
 RISER = 340
 STRAP = 260
 STUB = 260
@@ -403,20 +404,19 @@ def draw_core(layout, name, core, cells):
                         box = (frame * pin.box).moved(0, base)
                         ends[kind].append(box.center())
 
-                        # grow each drain's metal into its finger to the minimum area
-                        if kind == "n":
-                            patch = db.Box(box.center().x - STUB // 2, box.bottom, box.center().x + STUB // 2,
-                                           box.bottom + DRAIN_PATCH)
-                        else:
-                            patch = db.Box(box.center().x - STUB // 2, box.top - DRAIN_PATCH,
-                                           box.center().x + STUB // 2, box.top)
-                        draw.rect(cell, "met1", patch)
-        n_bar = round(sum(point.y for point in ends["n"]) / len(ends["n"]))
-        p_bar = round(sum(point.y for point in ends["p"]) / len(ends["p"]))
+                        # each drain's metal starts at its gate end, level in every strip, and is
+                        # grown there to the minimum area and under the bar's via
+                        edge = n_bottom if kind == "n" else p_top
+                        if abs((box.bottom if kind == "n" else box.top) - edge) > DRAIN_END:
+                            raise BlockError(f"{group.drain}: drain metal of {strip.devices[0]} does not start "
+                                             f"at its gate end")
+                        low, high = (edge, edge + DRAIN_PATCH) if kind == "n" else (edge - DRAIN_PATCH, edge)
+                        draw.rect(cell, "met1", db.Box(box.center().x - STUB // 2, low, box.center().x + STUB // 2,
+                                                       high))
+        n_bar = n_bottom + DRAIN_PATCH // 2
+        p_bar = p_top - DRAIN_PATCH // 2
         for y, kind in ((n_bar, "n"), (p_bar, "p")):
             for point in ends[kind]:
-                if abs(point.y - y) > BAR // 2 - 160:
-                    raise BlockError(f"{group.drain}: drain ends of its {kind}fets are not level")
                 via_column(cell, point.x, y)
             draw.rect(cell, "met2", db.Box(min(drains) - BAR_END, y - BAR // 2, max(drains) + BAR_END, y + BAR // 2))
             draw.via_at(cell, "met2", "met3", riser_x, y, along="x")

@@ -29,6 +29,9 @@ VARIANTS = {
     "no_r_no_c": "no wiring capacitor and every wiring resistor shorted",
     "no_r_ring": "the ring nodes' wiring resistors shorted",
     "no_r_supplies": "the wiring resistors of VDD, VSS and the foot node VN shorted",
+    "no_r_vdd": "the wiring resistors of VDD shorted",
+    "no_r_vss": "the wiring resistors of VSS shorted",
+    "no_r_vn": "the wiring resistors of the foot node VN shorted",
 }
 
 SUPPLIES = ("VDD", "VSS", "VN")
@@ -54,7 +57,8 @@ def edit(text, variant):
         if kind == "R" and len(fields) >= 4:
             net = net_of(fields[1]).upper()
             if (variant in ("no_r", "no_r_no_c") or (variant == "no_r_ring" and is_ring(fields[1]))
-                    or (variant == "no_r_supplies" and net in SUPPLIES)):
+                    or (variant == "no_r_supplies" and net in SUPPLIES)
+                    or (variant.startswith("no_r_v") and net == variant[5:].upper())):
                 line = f"{fields[0]} {fields[1]} {fields[2]} 1m"
         lines.append(line)
     return "\n".join(lines) + "\n"
