@@ -12,29 +12,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bhilo.vcomeasure import MeasureError, clock_frequency, measure_tuning, read_record, start_figures  # noqa: E402
+import numpy as np  # noqa: E402
+
+from bhilo.vcomeasure import (SWING_MIN, MeasureError, clock_frequency, measure_tuning,  # noqa: E402
+                              read_record, rising_edges, start_figures, swing, window)
 
 HERE = Path(__file__).resolve().parent
 NETLIST = ROOT / "build/xschem/pll_vco.spice"
+BEFORE = HERE / "before_attempt4.spice"
 LIMITS = ROOT / "signoff/pll.limits.toml"
 WORK = ROOT / "build/vco_study"
 
 RING_NODES = ["ra1", "rb1", "ra2", "rb2", "ra3", "rb3"]
+ANTIPHASE_PAIRS = [("ra1", "rb1"), ("ra2", "rb2"), ("ra3", "rb3")]
 
-# Each variant is a netlist and its changes of size. "tied" holds the sizes of commit
-# e7269af and "attempt3" those of commit 8c2b39c. "attempt2" is the builder case
-# tests/cases/vco_odd.spice, whose circuit is the second attempt.
+# supply-current records of the study's tuning deck
+IDD_HEADER = ["time", "v(clk)", "v(vdd)", "i(vidd)"]
+IDD_TARGET_MHZ = 800.0
+
+# Each variant is a netlist and its changes of size. "built" and the variants after it
+# up to "nokeeper" start from the sizes before attempt 4. "tied" holds the sizes of
+# commit e7269af and "attempt3" those of commit 8c2b39c. "attempt2" is the builder case
+# tests/cases/vco_odd.spice, whose circuit is the second attempt. "attempt4" is the VCO
+# as the schematic now stands.
 ODD = ROOT / "tests/cases/vco_odd.spice"
 VARIANTS = {
-    "built": (NETLIST, []),
-    "tied": (NETLIST, [(r"XMKN[AB]\d", {"W": "1.5"}), (r"XMKP[AB]\d", {"W": "3"})]),
-    "attempt3": (NETLIST, [(r"XMFN[AB]\d", {"W": "3", "nf": "2"}), (r"XMFP[AB]\d", {"W": "6", "nf": "2"}),
-                           (r"XMKN[AB]\d", {"W": "1.5"}), (r"XMKP[AB]\d", {"W": "3"}), (r"XMLIM", {"W": "3"})]),
-    "keeper075": (NETLIST, [(r"XMKN[AB]\d", {"W": "0.75"}), (r"XMKP[AB]\d", {"W": "1.5"})]),
-    "feed2": (NETLIST, [(r"XMFN[AB]\d", {"W": "2"}), (r"XMFP[AB]\d", {"W": "4"})]),
-    "nokeeper": (NETLIST, [(r"XMK[NP][AB]\d", None)]),
+    "built": (BEFORE, []),
+    "tied": (BEFORE, [(r"XMKN[AB]\d", {"W": "1.5"}), (r"XMKP[AB]\d", {"W": "3"})]),
+    "attempt3": (BEFORE, [(r"XMFN[AB]\d", {"W": "3", "nf": "2"}), (r"XMFP[AB]\d", {"W": "6", "nf": "2"}),
+                          (r"XMKN[AB]\d", {"W": "1.5"}), (r"XMKP[AB]\d", {"W": "3"}), (r"XMLIM", {"W": "3"})]),
+    "keeper075": (BEFORE, [(r"XMKN[AB]\d", {"W": "0.75"}), (r"XMKP[AB]\d", {"W": "1.5"})]),
+    "feed2": (BEFORE, [(r"XMFN[AB]\d", {"W": "2"}), (r"XMFP[AB]\d", {"W": "4"})]),
+    "nokeeper": (BEFORE, [(r"XMK[NP][AB]\d", None)]),
     "attempt2": (ODD, []),
     "attempt2_noheader": (ODD, [(r"XMPH", None)]),
+    "attempt4": (NETLIST, []),
 }
 
 # Starting patterns of the static-state runs, ra1 rb1 ra2 rb2 ra3 rb3 (1 is VDD)
@@ -56,9 +68,12 @@ ALL = list(CORNERS)
 
 
 def case(title, deck, variant="built", load=0.0, corners=("ss_hot",), extra=(), patterns=None, params=None,
-         nodes=None):
-    return dict(title=title, deck=deck, variant=variant, load=load, corners=list(corners), extra=list(extra),
-                patterns=patterns, params=params or {}, nodes=nodes or [f"xdut.{node}" for node in RING_NODES])
+         nodes=None, coupling=0.0):
+    """One study case. The load (F) goes from every ring node to ground, and the coupling (F)
+    between the two outputs of every ring stage."""
+    return dict(title=title, deck=deck, variant=variant, load=load, coupling=coupling, corners=list(corners),
+                extra=list(extra), patterns=patterns, params=params or {},
+                nodes=nodes or [f"xdut.{node}" for node in RING_NODES])
 
 
 def ring(nfet, pfet, load, junction):
@@ -71,8 +86,8 @@ def ring(nfet, pfet, load, junction):
 
 BENCH = ROOT / "bench"
 CASES = {
-    "built_0f": case("VCO as built, no added load", BENCH / "vco.spice", corners=["tt", "ss_hot", "ss_cold"]),
-    "built_18f": case("VCO as built, 18 fF on every ring node", BENCH / "vco.spice", load=18e-15,
+    "built_0f": case("VCO before attempt 4, no added load", BENCH / "vco.spice", corners=["tt", "ss_hot", "ss_cold"]),
+    "built_18f": case("VCO before attempt 4, 18 fF on every ring node", BENCH / "vco.spice", load=18e-15,
                       corners=["tt", "ss_hot", "ss_cold"]),
     "tied_18f": case("keepers 1.5/3 um (tied sizes), 18 fF", BENCH / "vco.spice", "tied", 18e-15,
                      ["tt", "ss_hot", "ss_cold"]),
@@ -104,11 +119,11 @@ CASES = {
                             "attempt3", 3e-15, ALL, patterns=["stage1_low"]),
     "attempt3_static_18f": case("attempt 3 sizes, 18 fF, released from stage 1 low", HERE / "static.spice",
                                 "attempt3", 18e-15, ALL, patterns=["stage1_low"]),
-    "built_static": case("VCO as built, 18 fF, released from each pattern", HERE / "static.spice", "built",
+    "built_static": case("VCO before attempt 4, 18 fF, released from each pattern", HERE / "static.spice", "built",
                          18e-15, ALL, patterns=list(PATTERNS)),
-    "built_foot0": case("VCO as built, 3 fF, foot node VN held at 0 V", BENCH / "vco.spice", "built", 3e-15,
+    "built_foot0": case("VCO before attempt 4, 3 fF, foot node VN held at 0 V", BENCH / "vco.spice", "built", 3e-15,
                         ["ss_hot"], ["Vfoot xdut.vn 0 0"]),
-    "built_foot60": case("VCO as built, 3 fF, foot node VN held at 60 mV", BENCH / "vco.spice", "built", 3e-15,
+    "built_foot60": case("VCO before attempt 4, 3 fF, foot node VN held at 60 mV", BENCH / "vco.spice", "built", 3e-15,
                          ["ss_hot"], ["Vfoot xdut.vn 0 0.06"]),
     "ring_1_2p5_3f": ring("1", "2.5", 3e-15, True),
     "ring_4_10_3f": ring("4", "10", 3e-15, True),
@@ -186,6 +201,11 @@ def compose(spec, corner, netlist, pattern):
                 for line in body]
     additions = [f"Cstudy{index} {node} 0 {spec['load']:g}" for index, node in enumerate(spec["nodes"], 1)
                  if spec["load"] > 0]
+    if spec["coupling"] > 0:
+        if spec["deck"].name == "ring.spice":
+            raise SystemExit("study: the single-ended ring has no antiphase pairs to couple")
+        additions += [f"Ccouple{index} xdut.{side_a} xdut.{side_b} {spec['coupling']:g}"
+                      for index, (side_a, side_b) in enumerate(ANTIPHASE_PAIRS, 1)]
     additions += spec["extra"]
     if pattern is not None:
         values = ["{vdd}" if bit == "1" else "0" for bit in PATTERNS[pattern]]
@@ -222,12 +242,51 @@ def shown(value, digits=0):
     return "no value" if value is None else f"{value:.{digits}f}"
 
 
-def report_tune(folder):
+def supply_current(path):
+    """Mean VCO supply current in uA over whole CLK periods of an idd_ record's second half.
+
+    The periods run from the first to the last counted rising edge, so the figure is None
+    wherever the record gives no CLK frequency."""
+    time, clk, supply, current = read_record(path, IDD_HEADER)
+    time, clk, supply, current = window(time, clk, supply, current)
+    if swing(clk, supply) < SWING_MIN:
+        return None
+    edges = rising_edges(time, clk, supply)
+    if len(edges) < 3:
+        return None
+    first, last = edges[0], edges[-1]
+    inside = (time > first) & (time < last)
+    span = np.concatenate(([first], time[inside], [last]))
+    values = np.concatenate(([np.interp(first, time, current)], current[inside], [np.interp(last, time, current)]))
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span))
+    return 1e6 * charge / (last - first)
+
+
+def current_at(points, target=IDD_TARGET_MHZ):
+    """Supply current at the target frequency, linear in frequency between the two tuning points
+    of (VCTRL, MHz, uA) where the rising curve first reaches it, or None unless two points bracket it."""
+    points = sorted(points, key=lambda point: point[0])
+    for (_, f1, i1), (_, f2, i2) in zip(points, points[1:]):
+        if None in (f1, f2, i1, i2):
+            continue
+        if f1 <= target < f2:
+            return i1 + (target - f1) / (f2 - f1) * (i2 - i1)
+    return None
+
+
+def report_tune(folder, with_current=False):
     figures, table, _ = measure_tuning(folder)
     points = " ".join(f"{volts:.2f}:{shown(frequency)}" for _, volts, _, frequency in table)
     kvco = " ".join(f"{label} {figures[f'kvco_{label}_ghz_per_v']:.2f}" if f"kvco_{label}_ghz_per_v" in figures
                     else f"{label} no value" for label in ("n16", "n24"))
-    return f"f (MHz) at VCTRL {points}; Kvco (GHz/V) {kvco}; least swing {figures['swing_min_pct']:.1f} %"
+    result = f"f (MHz) at VCTRL {points}; Kvco (GHz/V) {kvco}; least swing {figures['swing_min_pct']:.1f} %"
+    if with_current:
+        currents = [(volts, frequency, supply_current(Path(folder) / f"idd_{point}"))
+                    for point, volts, _, frequency in table]
+        shown_currents = " ".join(f"{volts:.2f}:{shown(current)}" for volts, _, current in currents)
+        result += (f"; idd (uA) at VCTRL {shown_currents}; idd at {IDD_TARGET_MHZ:.0f} MHz "
+                   f"{shown(current_at(currents))} uA")
+    return result
 
 
 def report_start(folder):
@@ -296,6 +355,8 @@ def main(argv=None):
                 result = report_ring(folder)
             elif spec["deck"].name == "vco.spice":
                 result = report_tune(folder)
+            elif spec["deck"].name == "tune.spice":
+                result = report_tune(folder, with_current=True)
             else:
                 result = report_start(folder)
         except MeasureError as error:
