@@ -280,7 +280,8 @@ def test_pll_vco_hint_pairs_every_ring_inverter(pll_vco):
     found = labelled_ports(folder / "pll_vco.gds", "pll_vco")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
     assert [row[0] for row in summary["rows"]] == ["n", "n", "p", "p"]
-    assert summary["area_um2"] < 1300
+    # the VCO's share of the area budget, in the Tile design document, section Area budget
+    assert summary["area_um2"] < 2500
     wanted = {f"XM{kind}N{side}{stage}": f"XM{kind}P{side}{stage}"
               for kind in ("", "F", "K") for side in "AB" for stage in (1, 2, 3)}
     print(f"{len(placement.pairs)} pairs")

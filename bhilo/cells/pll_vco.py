@@ -1,8 +1,8 @@
 """Row placement of pll_vco"""
 
 
-# The bias devices and the foot take the bottom row, the bias pfets the top
-# row. The ring's 18 inverters sit in one column each, nfet under pfet, so the
+# The bias nfets, the V-to-I resistor and the foot take the bottom row, the
+# bias pfets the top row. The ring's 18 inverters sit in one column each, nfet under pfet, so the
 # ring nodes stay in the channel between the two ring rows. Every ring node
 # reaches all five others through some inverter, so no order keeps them all
 # short. This one was found by searching column orders for the least summed
@@ -22,8 +22,8 @@ def ring_row(kind):
 
 
 ROWS = [
-    ["XMB", "XMLIM", "XMV", "XMBN", "XMD", "XMF"],
+    ["XMB", "XMPN", "XRV", "XMV", "XMX", "XMXS", "XMD", "XMF"],
     ["XMO2N", "XMO1N", "XMCNB", "XMCNA"] + ring_row("N"),
     ["XMO2P", "XMO1P", "XMCPB", "XMCPA"] + ring_row("P"),
-    ["XMPC", "XMPM"],
+    ["XMPD", "XMPS", "XMPF"],
 ]
