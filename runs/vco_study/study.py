@@ -34,7 +34,8 @@ IDD_TARGET_MHZ = 800.0
 # up to "nokeeper" start from the sizes before attempt 4. "tied" holds the sizes of
 # commit e7269af and "attempt3" those of commit 8c2b39c. "attempt2" is the builder case
 # tests/cases/vco_odd.spice, whose circuit is the second attempt. "attempt4" is the VCO
-# as the schematic now stands.
+# as the schematic now stands, "attempt4_pair" the same ring with a differential-pair
+# V-to-I, and "attempt4_nofold" leaves the foot diode to a current that the case adds.
 ODD = ROOT / "tests/cases/vco_odd.spice"
 VARIANTS = {
     "built": (BEFORE, []),
@@ -47,6 +48,8 @@ VARIANTS = {
     "attempt2": (ODD, []),
     "attempt2_noheader": (ODD, [(r"XMPH", None)]),
     "attempt4": (NETLIST, []),
+    "attempt4_pair": (HERE / "attempt4_pair.spice", []),
+    "attempt4_nofold": (NETLIST, [(r"XMPS", None), (r"XMXS", None)]),
 }
 
 # Starting patterns of the static-state runs, ra1 rb1 ra2 rb2 ra3 rb3 (1 is VDD)
@@ -125,6 +128,27 @@ CASES = {
                         ["ss_hot"], ["Vfoot xdut.vn 0 0"]),
     "built_foot60": case("VCO before attempt 4, 3 fF, foot node VN held at 60 mV", BENCH / "vco.spice", "built", 3e-15,
                          ["ss_hot"], ["Vfoot xdut.vn 0 0.06"]),
+    "attempt4_4f": case("attempt 4, 4 fF on every ring node, 0.5 fF across each stage", HERE / "tune.spice",
+                        "attempt4", 4e-15, ALL, coupling=0.5e-15),
+    "attempt4_2f": case("attempt 4, 2 fF, 0.5 fF across each stage", HERE / "tune.spice", "attempt4", 2e-15,
+                        ["ss_hot", "ss_cold", "tt", "ff_cold"], coupling=0.5e-15),
+    "attempt4_8f": case("attempt 4, 8 fF, 0.5 fF across each stage", HERE / "tune.spice", "attempt4", 8e-15,
+                        ["ss_hot", "ss_cold", "tt", "ff_cold"], coupling=0.5e-15),
+    "attempt4_ramp": case("attempt 4, 4 fF, 0.5 fF, supply-ramp start", BENCH / "vco_ramp.spice", "attempt4",
+                          4e-15, ALL, coupling=0.5e-15),
+    "attempt4_equal": case("attempt 4, 4 fF, 0.5 fF, equal-outputs start", BENCH / "vco_equal.spice", "attempt4",
+                           4e-15, ALL, coupling=0.5e-15),
+    "attempt4_static_8f": case("attempt 4, 8 fF, 0.5 fF, released from each pattern", HERE / "static.spice",
+                               "attempt4", 8e-15, ALL, patterns=list(PATTERNS), coupling=0.5e-15),
+    "attempt4_static_2f": case("attempt 4, 2 fF, 0.5 fF, released from each pattern", HERE / "static.spice",
+                               "attempt4", 2e-15, ALL, patterns=list(PATTERNS), coupling=0.5e-15),
+    "attempt4_core": case("attempt 4, 4 fF, 0.5 fF, foot node VN held at 0 V", HERE / "tune.spice", "attempt4",
+                          4e-15, ["ss_hot", "fs_hot", "ff_cold"], ["Vfoot xdut.vn 0 0"], coupling=0.5e-15),
+    "attempt4_13u": case("attempt 4 ring, 4 fF, 0.5 fF, 13 uA into the foot diode from an ideal source",
+                         HERE / "tune.spice", "attempt4_nofold", 4e-15, ["ss_hot", "fs_hot", "tt", "ff_cold"],
+                         ["Ifoot VDD xdut.vg 13u"], coupling=0.5e-15),
+    "attempt4_pair": case("attempt 4 ring with a differential-pair V-to-I, 4 fF, 0.5 fF", HERE / "tune.spice",
+                          "attempt4_pair", 4e-15, ["tt", "ss_cold", "sf_cold", "ss_hot"], coupling=0.5e-15),
     "ring_1_2p5_3f": ring("1", "2.5", 3e-15, True),
     "ring_4_10_3f": ring("4", "10", 3e-15, True),
     "ring_4_10_0f": ring("4", "10", 0.0, True),
