@@ -36,6 +36,7 @@ IDD_TARGET_MHZ = 800.0
 # tests/cases/vco_odd.spice, whose circuit is the second attempt. "attempt4" is the VCO
 # as the schematic now stands, "attempt4_pair" the same ring with a differential-pair
 # V-to-I, and "attempt4_nofold" leaves the foot diode to a current that the case adds.
+# "attempt4_keeper030" has keepers at 0.3 of the main inverter.
 ODD = ROOT / "tests/cases/vco_odd.spice"
 VARIANTS = {
     "built": (BEFORE, []),
@@ -50,6 +51,7 @@ VARIANTS = {
     "attempt4": (NETLIST, []),
     "attempt4_pair": (HERE / "attempt4_pair.spice", []),
     "attempt4_nofold": (NETLIST, [(r"XMPS", None), (r"XMXS", None)]),
+    "attempt4_keeper030": (NETLIST, [(r"XMKN[AB]\d", {"W": "1.5"}), (r"XMKP[AB]\d", {"W": "2.7"})]),
 }
 
 # Starting patterns of the static-state runs, ra1 rb1 ra2 rb2 ra3 rb3 (1 is VDD)
@@ -149,6 +151,9 @@ CASES = {
                          ["Ifoot VDD xdut.vg 13u"], coupling=0.5e-15),
     "attempt4_pair": case("attempt 4 ring with a differential-pair V-to-I, 4 fF, 0.5 fF", HERE / "tune.spice",
                           "attempt4_pair", 4e-15, ["tt", "ss_cold", "sf_cold", "ss_hot"], coupling=0.5e-15),
+    "attempt4_keeper030": case("attempt 4 with keepers 1.5/2.7 um, 8 fF, 0.5 fF, released with every node low",
+                               HERE / "static.spice", "attempt4_keeper030", 8e-15, ["tt", "ss_hot", "ss_cold", "ff_cold"],
+                               patterns=["all_low"], coupling=0.5e-15),
     "ring_1_2p5_3f": ring("1", "2.5", 3e-15, True),
     "ring_4_10_3f": ring("4", "10", 3e-15, True),
     "ring_4_10_0f": ring("4", "10", 0.0, True),
