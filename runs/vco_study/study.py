@@ -130,6 +130,8 @@ CASES = {
                         ["ss_hot"], ["Vfoot xdut.vn 0 0"]),
     "built_foot60": case("VCO before attempt 4, 3 fF, foot node VN held at 60 mV", BENCH / "vco.spice", "built", 3e-15,
                          ["ss_hot"], ["Vfoot xdut.vn 0 0.06"]),
+    "built_4f": case("VCO before attempt 4, 4 fF, 0.5 fF across each stage", HERE / "tune.spice", "built", 4e-15,
+                     ["tt", "ss_hot", "ff_cold", "fs_hot"], coupling=0.5e-15),
     "attempt4_4f": case("attempt 4, 4 fF on every ring node, 0.5 fF across each stage", HERE / "tune.spice",
                         "attempt4", 4e-15, ALL, coupling=0.5e-15),
     "attempt4_2f": case("attempt 4, 2 fF, 0.5 fF across each stage", HERE / "tune.spice", "attempt4", 2e-15,
