@@ -119,7 +119,7 @@ Every value in this table is a starting value. The loop sizing code (step 4 of t
 
 The sizing takes Icp, the measured Kvco, N, the crossover target and the least capacitance that the stripe array shows in the lock window. The lock window is the span of VCTRL over which the loop locks for N = 16 and 24, and each corner's C-V curve is read at that corner's own lock points. The C-V sweep runs from 0.2 to 1.0 V at every corner, and the sizing report also prints the least capacitance over 0.3 to 0.9 V.
 
-An inversion-mode lvt capacitor loses much of its density towards 0.3 V, so a C2 sized there would not fit the area limit. The VCO must therefore keep its lock points between 0.45 and 0.85 V at every corner (the stretch rows vco_win_low and vco_win_high, not yet met at the slow corners, as the VCO document, section Results, shows), and the top of that window leaves the pump headroom at 1.08 V. C2 grows with Kvco, so the VCO's spread of Kvco over the corners is what the area budget rests on. The linearised-loop bench measures phase margin with the capacitance at each corner's actual lock point.
+An inversion-mode lvt capacitor loses much of its density towards 0.3 V, so a C2 sized there would not fit the area limit. The VCO must therefore keep its lock points between 0.45 and 0.85 V at every corner (the stretch rows vco_win_low and vco_win_high, not yet met at the slow corners after extraction, as the VCO document, section Results, shows), and the top of that window leaves the pump headroom at 1.08 V. C2 grows with Kvco, so the VCO's spread of Kvco over the corners is what the area budget rests on. The linearised-loop bench measures phase margin with the capacitance at each corner's actual lock point.
 
 The loop bench predicts bandwidth and phase margin from the sizing report's R2, C2 and C1 and the corner's measured Kvco and Icp, and simulates the loop with the extracted filter. A layout that loses part of C2 therefore shows up as a disagreement in the rows loop_bw and loop_pm. During acquisition the current into the C2 node raises the loop gain without a zero, and with the starting values the margin falls to about 45 degrees, which is still stable.
 
