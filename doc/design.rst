@@ -29,7 +29,7 @@ The tile
      - R2 (xhigh_po poly) in series with C2 (the nfet_01v8_lvt stripe array), and C1 (cap_mim_m3_1) from VCTRL to VSS, stacked over C2. The C2 node is a port of the block, for the acquisition unit.
    * - VCO
      - pll_vco
-     - A three-stage pseudo-differential ring of lvt inverters at L = 0.35 um, with feed-forward inverters and keepers, starved at a common nfet foot that mirrors a bleed from IBIAS plus a degenerated V-to-I on VCTRL with an IBIAS-referenced limit. A mirror comparator and two inverters give a full-swing CLK at every VCTRL from 0 to VDD. The VCO document describes the block as built.
+     - A three-stage pseudo-differential ring of lvt inverters at L = 0.35 um, with feed-forward inverters and keepers, starved at a common nfet foot whose current runs between two levels mirrored from IBIAS, moved between them by a degenerated nfet V-to-I on VCTRL through a folding node. A mirror comparator and two inverters give a full-swing CLK at every VCTRL from 0 to VDD. The VCO document describes the block as built.
    * - Divider
      - pll_div
      - Four divide-by-2/3 cells in a modular chain. Cell k divides by 3 once per output cycle when P[k] is high, so N = 16 + P. The first cell toggles at the VCO frequency, and the whole chain must divide above the VCO's frequency at VCTRL = VDD by the margin of the row div_margin at every corner. Every cell must also divide at the lowest clock of its place in the chain, the VCO's frequency at VCTRL = 0 divided down, where a dynamic latch of lvt devices loses its state through pfet leakage at the fast and hot corners. The cells after the first therefore use static latches unless a dynamic latch is shown to hold there at every corner. The chain leaves room for the range extension (moduli from 8) that a later fractional-N modulator needs.
@@ -119,7 +119,7 @@ Every value in this table is a starting value. The loop sizing code (step 4 of t
 
 The sizing takes Icp, the measured Kvco, N, the crossover target and the least capacitance that the stripe array shows in the lock window. The lock window is the span of VCTRL over which the loop locks for N = 16 and 24, and each corner's C-V curve is read at that corner's own lock points. The C-V sweep runs from 0.2 to 1.0 V at every corner, and the sizing report also prints the least capacitance over 0.3 to 0.9 V.
 
-An inversion-mode lvt capacitor loses much of its density towards 0.3 V, so a C2 sized there would not fit the area limit. The VCO must therefore keep its lock points between 0.45 and 0.85 V at every corner (the stretch rows vco_win_low and vco_win_high, not yet met at the slow corners, as the VCO document, section Results, shows), and the top of that window leaves the pump headroom at 1.08 V. C2 grows with Kvco, so the VCO's spread of Kvco over the corners is what the area budget rests on. The linearised-loop bench measures phase margin with the capacitance at each corner's actual lock point.
+An inversion-mode lvt capacitor loses much of its density towards 0.3 V, so a C2 sized there would not fit the area limit. The VCO must therefore keep its lock points between 0.45 and 0.85 V at every corner (the stretch rows vco_win_low and vco_win_high, not yet met at the slow corners after extraction, as the VCO document, section Results, shows), and the top of that window leaves the pump headroom at 1.08 V. C2 grows with Kvco, so the VCO's spread of Kvco over the corners is what the area budget rests on. The linearised-loop bench measures phase margin with the capacitance at each corner's actual lock point.
 
 The loop bench predicts bandwidth and phase margin from the sizing report's R2, C2 and C1 and the corner's measured Kvco and Icp, and simulates the loop with the extracted filter. A layout that loses part of C2 therefore shows up as a disagreement in the rows loop_bw and loop_pm. During acquisition the current into the C2 node raises the loop gain without a zero, and with the starting values the margin falls to about 45 degrees, which is still stable.
 

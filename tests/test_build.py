@@ -278,7 +278,8 @@ def test_pll_vco_core_holds_the_ring(pll_vco):
     placement = summary["layout"].placement
     found = labelled_ports(folder / "pll_vco.gds", "pll_vco")
     assert {"VDD", "VSS", "IBIAS", "VCTRL", "CLK"} <= set(found)
-    assert summary["area_um2"] < 1500
+    # the VCO's share of the area budget, in the Tile design document, section Area budget
+    assert summary["area_um2"] < 2500
     placed = {part.name for row in placement.rows for part, _, _ in row.placed}
     nodes = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
     ring = {name for name, device in netlist.read(PLL_VCO, "pll_vco").devices.items() if device.nets["d"] in nodes}

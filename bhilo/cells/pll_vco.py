@@ -19,9 +19,10 @@ CORE = {
     "partners": [["ra1", "rb1"], ["ra2", "rb2"], ["ra3", "rb3"]],
 }
 
-# The bias nfets share the core's row on its left, under the ground rail that
-# the core carries out to the left spine.
+# The bias nfets and the V-to-I share the core's row on its left, under the
+# ground rail that the core carries out to the left spine, and the bias pfets
+# take the row above.
 ROWS = [
-    ["XMB", "XMLIM", "XMV", "XMBN", "XMD", "CORE"],
-    ["XMPC", "XMPM"],
+    ["XMB", "XMPN", "XRV", "XMV", "XMX", "XMXS", "XMD", "CORE"],
+    ["XMPD", "XMPS", "XMPF"],
 ]
