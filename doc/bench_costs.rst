@@ -6,7 +6,7 @@ The benches run on the RC-extracted VCO, and its wiring resistors make them far 
 Cost of a simulated microsecond
 -------------------------------
 
-``bash bench/vco_cost.sh``, run at commit e7269af, runs the vco bench's circuit at tt and VCTRL = 0.6 V for 1 us on one thread, with a 20 ps maximum step, once on the extracted netlist that ``signoff extract`` writes and once on the schematic netlist.
+``bash bench/vco_cost.sh``, run at commit f7b089e, runs the vco bench's circuit at tt and VCTRL = 0.6 V for 1 us on one thread with the KLU solver and the kit's ngspice settings, as signoff runs its benches, with a 20 ps maximum step, once on the extracted netlist that ``signoff extract`` writes and once on the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -17,15 +17,15 @@ Cost of a simulated microsecond
      - Elements
      - f at 0.6 V
    * - Extracted with RC
-     - 451
-     - 52 devices, about 2,800 resistors (layout of commit e7269af)
-     - 359.6 MHz
+     - 164
+     - 112 device fingers, 2,326 resistors and 353 capacitors (the ring core of commit f7b089e)
+     - 810.1 MHz
    * - Schematic
-     - 21
-     - 52 devices
-     - 655.5 MHz
+     - 28
+     - 55 devices
+     - 1043.8 MHz
 
-The extracted run is 21 times slower than the schematic run. Three other single-thread ngspice runs shared the 8-core machine during this measurement. Note that the script at commit e7269af gave ngspice a ``.spiceinit`` with only ``set num_threads=1``, without the kit's ``set ngbehavior=hsa``, which changes how ngspice reads a device of several fingers, so the frequencies in this table are not those that signoff's benches give for the same netlist. The script now reads the kit's settings first, and this table has not been made again with it.
+The extracted run is 5.9 times slower than the schematic run. Two other single-thread ngspice runs shared the 8-core machine during this measurement. Before KLU the extracted VCO of commit e7269af cost 451 s per simulated microsecond, and ``signoff sim signoff/pll.toml vco --corner ss_hot`` at commit f0bcdee took 215 s with the default solver and 67 s with KLU, with the same figures to four digits.
 
 Sign-off checks
 ---------------

@@ -80,8 +80,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V1
      - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold (the VCO document, section Results), against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
-     - Still open. Wiring capacitance costs about a third of the ring's speed, and the block builder's channel routing leaves 13 to 17 fF on each ring node. A ring drawn with its inverters sharing diffusion and joined in metal 1 and 2 without channel tracks is the next step. Until then the datasheet must state the moduli that lock at each corner.
-     - Row vco_high, on the open list with its best figure. Stretch rows vco_win_high and vco_knee at every corner.
+     - Partly fixed by attempt 4 (the VCO design attempts document). The ring core generator draws each node's devices together with short gate-zone tracks (12 to 16 fF on each node with the antiphase coupling counted twice), the ring is wider, and the foot current's top is mirrored from IBIAS. After extraction f(1.0 V) is at least 1026 MHz at eight corners, so N = 24 locks there, but 968.9 MHz at ss_hot, where f(0.85 V) is 941 MHz. At ss_hot N = 24 therefore still cannot lock, and the datasheet must say so until vco_high is met.
+     - Row vco_high, on the open list with its best figure (``signoff run signoff/pll.toml`` at commit f7b089e). Stretch rows vco_win_high and vco_knee at every corner.
    * - V2
      - CI time. The extracted VCO costs 451 s per simulated microsecond on one thread, more than three times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
      - Blocks the 60-minute CI limit once the tile exists
@@ -90,8 +90,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V3
      - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
      - Blocks the release
-     - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. They stay stretch rows until the VCO meets them, and the pump rows are to be extended to the highest measured lock point.
-     - Stretch rows vco_win_low and vco_win_high, now. The cp rows, step 2 of the Tile design document, section Order of work.
+     - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. Attempt 4's V-to-I spreads the tuning evenly over the window, so after extraction every lock point lies inside 0.45 to 0.85 V except N = 24 at ss_hot (f(0.85 V) 941 MHz) and N = 16 at sf_hot and ff_hot (f(0.45 V) 684 and 658 MHz). Those lock points lie just outside the window, so the pump rows are to be extended to them. The window rows stay stretch rows until the VCO meets them.
+     - Stretch rows vco_win_low and vco_win_high (``signoff run signoff/pll.toml`` at commit f7b089e, the VCO document, section Results). The cp rows, step 2 of the Tile design document, section Order of work.
    * - V4
      - The measured Kvco spread (1.7 to 2.9 GHz/V at the N = 16 lock point and 1.9 to 3.5 GHz/V at N = 24 after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
      - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
