@@ -282,7 +282,7 @@ def test_pll_vco_core_holds_the_ring(pll_vco):
     assert summary["area_um2"] < 2500
     placed = {part.name for row in placement.rows for part, _, _ in row.placed}
     nodes = {f"r{side}{stage}" for side in "ab" for stage in (1, 2, 3)}
-    ring = {name for name, device in netlist.read(PLL_VCO, "pll_vco").devices.items() if device.nets["d"] in nodes}
+    ring = {name for name, device in netlist.read(PLL_VCO, "pll_vco").devices.items() if device.nets.get("d") in nodes}
     print(f"rows {summary['rows']}, {len(ring)} ring devices")
     assert "CORE" in placed and len(ring) == 36
     assert not placed & ring
