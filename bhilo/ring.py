@@ -199,6 +199,21 @@ def plan(circuit, spec):
     return Plan(groups, foot, rail, ground, power, bias, taken, exits, partners)
 
 
+def drain_patch(metal, edge, kind, name):
+    """Metal 1 at a drain's gate end, grown to the minimum area and under the bar's via.
+
+    The drain's own metal must start within DRAIN_END of the diffusion's gate
+    edge, so that one bar reaches the drains of every strip in the row.
+    """
+    end = metal.bottom if kind == "n" else metal.top
+    if abs(end - edge) > DRAIN_END:
+        raise BlockError(f"drain metal of {name} ends {abs(end - edge)} nm from its gate edge, "
+                         f"more than {DRAIN_END} nm")
+    low, high = (edge, edge + DRAIN_PATCH) if kind == "n" else (edge - DRAIN_PATCH, edge)
+    centre = metal.center().x
+    return db.Box(centre - STUB // 2, low, centre + STUB // 2, high)
+
+
 def placed(fp, x, y, mirror):
     """Transforms of a strip's cell and of its row frame, with the diffusion at x and y up or down."""
     frame = db.Trans(db.Trans.M0, x, y) if mirror else db.Trans(x, y)
@@ -404,15 +419,8 @@ def draw_core(layout, name, core, cells):
                         box = (frame * pin.box).moved(0, base)
                         ends[kind].append(box.center())
 
-                        # each drain's metal starts at its gate end, level in every strip, and is
-                        # grown there to the minimum area and under the bar's via
                         edge = n_bottom if kind == "n" else p_top
-                        if abs((box.bottom if kind == "n" else box.top) - edge) > DRAIN_END:
-                            raise BlockError(f"{group.drain}: drain metal of {strip.devices[0]} does not start "
-                                             f"at its gate end")
-                        low, high = (edge, edge + DRAIN_PATCH) if kind == "n" else (edge - DRAIN_PATCH, edge)
-                        draw.rect(cell, "met1", db.Box(box.center().x - STUB // 2, low, box.center().x + STUB // 2,
-                                                       high))
+                        draw.rect(cell, "met1", drain_patch(box, edge, kind, strip.devices[0]))
         n_bar = n_bottom + DRAIN_PATCH // 2
         p_bar = p_top - DRAIN_PATCH // 2
         for y, kind in ((n_bar, "n"), (p_bar, "p")):

@@ -99,10 +99,16 @@ def test_macro_refused(pins, layers, message):
         macro(macro_cell(layers), pins)
 
 
-def test_macro_keeps_metal3_low():
-    print("metal 3 a micrometre or more below a macro's top is its own")
-    fp = macro(macro_cell(("met1", "met3"), top=1600), {"A": ("met1", db.Box(100, 1200, 500, 1600))})
-    assert fp.height == 1500
+@pytest.mark.parametrize("top, fits", [(1600, True), (1599, False)])
+def test_macro_keeps_metal3_low(top, fits):
+    print(f"metal 3 ending 600 nm up, macro top at {top}: {'its own' if fits else 'too near the channel'}")
+    cell = macro_cell(("met1", "met3"), top=top)
+    pins = {"A": ("met1", db.Box(100, 1200, 500, top))}
+    if fits:
+        assert macro(cell, pins).height == top - 100
+    else:
+        with pytest.raises(BlockError, match="metal 3 within"):
+            macro(cell, pins)
 
 
 def test_macro_rails_in_the_row_frame():

@@ -2,12 +2,13 @@
 
 import copy
 
+import klayout.db as db
 import pytest
 
 from bhilo import netlist
 from bhilo.footprint import BlockError
 from bhilo.placement import product_core
-from bhilo.ring import assign_slots, order_slots, plan
+from bhilo.ring import assign_slots, drain_patch, order_slots, plan
 
 PLL_VCO = "build/xschem/pll_vco.spice"
 
@@ -110,3 +111,17 @@ def test_order_keeps_the_pfet_gate_under():
     slots = order_slots(tracks, assign_slots(tracks, below), below, [("ra3", "rb3")])
     print(f"slots {slots}")
     assert slots["ca"] < slots["ra3"] and slots["ca"] < slots["rb3"]
+
+
+@pytest.mark.parametrize("kind, metal, edge", [
+    ("n", db.Box(670, 1100, 900, 2000), 1000),
+    ("p", db.Box(670, -2000, 900, -1100), -1000),
+])
+def test_drain_patch_at_the_gate_end(kind, metal, edge):
+    print(f"{kind}fet drain metal 100 nm from its gate edge takes a patch; 101 nm must fail")
+    patch = drain_patch(metal, edge, kind, "XM")
+    assert patch.width() == 260 and patch.height() == 400
+    assert (patch.bottom if kind == "n" else patch.top) == edge
+    far = metal.moved(0, 1 if kind == "n" else -1)
+    with pytest.raises(BlockError, match="101 nm"):
+        drain_patch(far, edge, kind, "XM")
