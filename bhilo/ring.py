@@ -12,9 +12,9 @@ from .footprint import BlockError, macro, measure
 PAD_NEAR = 160
 PAD_FAR = 390
 
-# drains (the generator names them sources) carry metal 1 only at their gate end,
-# where the bars take them, because
-# metal 1 along the whole finger couples each node to the sources beside it
+# Drains carry metal 1 only at their gate end, where the bars take them, because
+# metal 1 along the whole finger couples each node to the sources beside it. The
+# generator calls the odd columns, our drains, its sources.
 DRAIN_METAL = (("viasrc", "-1"),)
 
 # strips, bars and risers
@@ -300,17 +300,15 @@ def order_slots(tracks, slots, below, partners):
 
 
 def draw_core(layout, name, core, cells):
-    """Draw the core into a new cell; return its macro footprint.
+    """Draw the core into a new cell; return the cell, its pins and its supply rails.
 
     Bottom to top: the power rail and its tap strip, the pfet row, the gate
     zone, the nfet row, the foot node's rail, the foot, and the ground rail
-    with its tap strip. Every pin lies on the top edge.
+    with its tap strip. Every pin lies on the top edge, and both rails run
+    from edge to edge.
     """
     cell = layout.create_cell(name)
-    prints = {}
-    for drawing, device_cell in cells.items():
-        fingers = drawing.nf
-        prints[drawing] = measure(device_cell, fingers)
+    prints = {drawing: measure(device_cell, drawing.nf) for drawing, device_cell in cells.items()}
 
     # strips in x, left to right, after room for the exits on the left
     exits_left = 0
