@@ -30,7 +30,7 @@ The extracted run is 5.9 times slower than the schematic run. Two other single-t
 Sign-off checks
 ---------------
 
-These seconds come from the clean-clone CI run of commit 4287709 (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine, with nothing else running), whose ``signoff run signoff/pll.toml`` ended SIGNOFF OPEN. The spec check runs the three VCO benches at nine corners, several at a time.
+These seconds come from the clean-clone CI run of commit b2df788 (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine, with up to two other single-thread ngspice runs beside it), whose ``signoff run signoff/pll.toml`` ended SIGNOFF OPEN. Both sign-off configurations solve with KLU. The spec check runs the three VCO benches at nine corners, several at a time.
 
 .. list-table::
    :header-rows: 1
@@ -38,16 +38,14 @@ These seconds come from the clean-clone CI run of commit 4287709 (``HOME=$(mktem
 
    * - Check
      - Seconds
-   * - lock
-     - 0
    * - drc (KLayout deck and Magic)
-     - 4
+     - 5
    * - lvs
      - 1
    * - pex
-     - 2
+     - 3
    * - spec
-     - 617
+     - 288
 
 Each bench run's own wall time, from its deck's creation to its measurement's log, was read with the loop below, which you can run in the same way after any sign-off run::
 
@@ -67,26 +65,26 @@ Each bench run's own wall time, from its deck's creation to its measurement's lo
      - Per simulated us (s)
    * - vco
      - 10 points of 60 ns
-     - 215
-     - 254
-     - 2156
-     - about 400
+     - 107
+     - 140
+     - 1092
+     - about 200
    * - vco_ramp
      - 2 runs of 200 ns
-     - 121
-     - 145
-     - 1208
-     - about 340
+     - 59
+     - 72
+     - 588
+     - about 165
    * - vco_equal
      - 2 runs of 150 ns
-     - 109
-     - 127
-     - 1061
-     - about 390
+     - 40
+     - 55
+     - 435
+     - about 160
 
-The three benches take 4,425 core seconds (74 core minutes) in all. On 8 cores the spec check took 10 minutes. On a 2-core machine it would take about 37 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 451 s, about 83 minutes on one thread, so the tile's lock rows can't run in CI at this cost without a faster extraction or netlist.
+The three benches take 2,115 core seconds (35 core minutes) in all, against 4,425 before KLU (the run of commit 4287709). On 8 cores the spec check took 5 minutes. On a 2-core machine it would take about 18 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 164 s, about 30 minutes on one thread at the cost of a simulated microsecond above, so the tile's lock rows need one job for each lock case to fit CI.
 
 CI as a whole
 -------------
 
-The same CI run took 715 s: 79 s for the 186 tests (the second-simulation test of the VCO bench runs ngspice for most of that), 618 s for ``signoff run signoff/pll.toml``, 1 s for ``signoff run signoff/primitives.toml``, and the remaining 17 s for the virtual environment, the netlist and the layout.
+The same CI run took 440 s. The 313 tests took 126 s (the second-simulation tests of the VCO bench run ngspice for most of that), the checks of ``signoff run signoff/pll.toml`` report 297 s between them, and the virtual environment, the netlist, the layout and ``signoff run signoff/primitives.toml`` took the rest.
