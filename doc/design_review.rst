@@ -85,7 +85,7 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V2
      - CI time. The extracted VCO costs 451 s per simulated microsecond on one thread, more than three times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
      - Blocks the 60-minute CI limit once the tile exists
-     - The budget is rebuilt from the measured cost in the Bench costs document. Lock runs that end once 40 in-band FB cycles are seen, and one job for each lock case, are the planned remedies, decided with the tile's measured cost.
+     - The budget is rebuilt from the measured cost in the Bench costs document. Every sign-off configuration now solves with KLU, and the extracted VCO of the ring core costs 164 s per simulated microsecond (``bash bench/vco_cost.sh`` at commit f7b089e). Lock runs that end once 40 in-band FB cycles are seen, and one job for each lock case, are the planned remedies, decided with the tile's measured cost.
      - The bench cost table in the Bench costs document. Open until step 6 of the Tile design document, section Order of work.
    * - V3
      - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
