@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V1
      - The VCO as built cannot reach the N = 24 lock frequency at the slow corners. At VCTRL = 1.0 V after extraction it runs at 777 MHz at ss_hot and 801 MHz at ss_cold (the VCO document, section Results), against 960 MHz, and the V-to-I is already at its limit, so the loop at ss_hot with N = 24 would stop with VCTRL at VDD and FB near 30 MHz, and LOCK would never rise.
      - Blocks vco_high, lock_time_slow, lock_error_slow and the loop rows at N = 24 at the slow corners
-     - Partly fixed by attempt 4 (the VCO design attempts document). The ring core generator draws each node's devices together with short gate-zone tracks (12 to 16 fF on each node with the antiphase coupling counted twice), the ring is wider, and the foot current's top is mirrored from IBIAS. After extraction f(1.0 V) is at least 1026 MHz at eight corners, so N = 24 locks there, but 968.9 MHz at ss_hot, where f(0.85 V) is 941 MHz. At ss_hot N = 24 therefore still cannot lock, and the datasheet must say so until vco_high is met.
-     - Row vco_high, on the open list with its best figure (``signoff run signoff/pll.toml`` at commit f7b089e). Stretch rows vco_win_high and vco_knee at every corner.
+     - Partly fixed by attempt 4 (the VCO design attempts document). The ring core generator draws each node's devices together with short gate-zone tracks (12 to 16 fF on each node with the antiphase coupling counted twice), the ring is wider, and the foot current's top is mirrored from IBIAS. After extraction f(1.0 V) is at least 1016 MHz at eight corners, so N = 24 locks there, but 965.0 MHz at ss_hot, where f(0.85 V) is 941 MHz. At ss_hot N = 24 therefore still cannot lock, and the datasheet must say so until vco_high is met.
+     - Row vco_high, on the open list with its best figure (``signoff run signoff/pll.toml -v`` at commit 26c96e1). Stretch rows vco_win_high and vco_knee at every corner.
    * - V2
      - CI time. The extracted VCO costs 451 s per simulated microsecond on one thread, more than three times the figure the CI budget was built on, so a 7 us lock run of the extracted tile would take about an hour by itself.
      - Blocks the 60-minute CI limit once the tile exists
@@ -90,8 +90,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - V3
      - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
      - Blocks the release
-     - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. Attempt 4's V-to-I spreads the tuning evenly over the window, so after extraction every lock point lies inside 0.45 to 0.85 V except N = 24 at ss_hot (f(0.85 V) 941 MHz) and N = 16 at sf_hot and ff_hot (f(0.45 V) 684 and 658 MHz). Those lock points lie just outside the window, so the pump rows are to be extended to them. The window rows stay stretch rows until the VCO meets them.
-     - Stretch rows vco_win_low and vco_win_high (``signoff run signoff/pll.toml`` at commit f7b089e, the VCO document, section Results). The cp rows, step 2 of the Tile design document, section Order of work.
+     - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. Attempt 4's V-to-I spreads the tuning evenly over the window, so after extraction every lock point lies inside 0.45 to 0.85 V except N = 24 at ss_hot (f(0.85 V) 941 MHz) and N = 16 at sf_hot and ff_hot (f(0.45 V) 676 and 642 MHz). Those lock points lie just outside the window, so the pump rows are to be extended to them. The window rows stay stretch rows until the VCO meets them.
+     - Stretch rows vco_win_low and vco_win_high (``signoff run signoff/pll.toml -v`` at commit 26c96e1, the VCO document, section Results). The cp rows, step 2 of the Tile design document, section Order of work.
    * - V4
      - The measured Kvco spread (1.7 to 2.9 GHz/V at the N = 16 lock point and 1.9 to 3.5 GHz/V at N = 24 after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
      - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
@@ -115,10 +115,40 @@ This table holds every fault that a review of the tile's design found, with the 
    * - W3
      - More ring current barely raises the VCO's top at ss_hot, where the ring's own devices set it with VN near 60 mV. Doubling the limiting nfet gives 1.6 % more at ss_hot and 12 % more at ff_cold, and a foot 1.5 times wider gives 4.9 % and 11 %. Each percent gained at ss costs 2 to 7 % more top frequency at ff_cold, which the divider's margin must follow. Without another lever the redrawn ring must hold each ring node under about 7 fF.
      - Blocks vco_high and div_margin
-     - The ring is to be drawn by its own generator, aiming at 4 fF per ring node with coupling included. Further speed at ss comes from less load per node or wider ring devices, and the current limit is trimmed to hold the ff_cold top. Not done yet.
-     - Row vco_high, on the open list, and the wiring on each ring node that ``python -m bhilo.netcap`` prints for the extracted VCO (the VCO document, section Results), now. The ring generator, step 1 of the Tile design document, section Order of work, not built yet.
+     - Partly done in attempt 4. The ring core generator draws the ring with 12.0 to 15.7 fF on each node with the antiphase coupling counted twice, short of the 4 fF aim, the ring is wider, and the foot current's top is mirrored from IBIAS at 80:1, which holds f(VDD) at ff_cold at 1526 MHz. ss_hot reaches 965.0 MHz. A ratio that reaches 1001 MHz at ss_hot takes ff_cold to 1893 MHz, so the ratio was not raised (the VCO design attempts document, section Attempt 4 drawn by the ring core).
+     - Row vco_high, on the open list, and the wiring on each ring node that ``python -m bhilo.netcap`` prints for the extracted VCO (the VCO document, section Layout), now.
    * - W4
      - A search for div_margin that bisects over every modulus runs about 10 us of simulated time a trial at nine corners, about 61 us for six steps. At the extracted divider's expected cost that is 50 to 150 core minutes, more than the budget line for all the small benches.
      - Blocks the CI budget
      - One transient per corner at 1.2 times the VCO's frequency at VCTRL = VDD, with P stepped through all sixteen moduli in that run, and the first cell alone searched for its own top frequency.
      - The margin bench's measured cost in the bench cost table of the Bench costs document, step 3 of the Tile design document, section Order of work. Not built yet.
+   * - X1
+     - The floor current at low VCTRL is 12.9 uA less twice 5.5 uA, so mismatch in the mirrors that make it is multiplied about six times. With the mirrors 1 um long, at sf_hot, 1.32 V and VCTRL = 0.2 V, f(0.2 V) spread with a standard deviation of 102 MHz over 40 mismatch samples, and 11 of 40 exceeded 600 MHz (9 of 40 exceeded 640 MHz, so N = 16 had no lock point). At ss_cold the floor current fell to 0.19 uA in one sample.
+     - Breaks vco_low and lock at N = 16 in a share of parts
+     - Partly fixed. ``XMPD``, ``XMPS``, ``XMPF``, ``XMX`` and ``XMXS`` are 4 um long. On the schematic at sf_hot and VCTRL = 0.2 V the standard deviation of the floor current fell from 0.66 to 0.24 uA and that of f(0.2 V) from 125 to 55 MHz, which puts 600 MHz about 2.1 standard deviations above the extracted 517 MHz. Building the floor in its own branch and adding the V-to-I's current, as the review proposes, is the remaining fix. The divider's cells must divide at the lowest clock that the spread allows.
+     - ``.venv/bin/python runs/vco_study/mismatch.py`` at commit 26c96e1 (report ``runs/vco_study/mismatch.txt``). A mismatch row of f(0.2 V) is not built, because an own row that is not met can't stand on the open list. Rows div_low and div23_low, step 3 of the Tile design document, section Order of work.
+   * - X2
+     - N = 24 at ss_hot has no headroom. After extraction f(0.85 V) is 941 MHz and f(1.0 V) 965 MHz, so 960 MHz falls near 0.92 V, above the 0.9 V that cp_current covers at 1.08 V. The review measured a standard deviation of 11.7 MHz for f(1.0 V) over 40 mismatch samples and a supply slope of about 1.4 GHz/V, so 8 mV of supply drop removes the margin.
+     - Blocks lock_time_slow, lock_error_slow and vco_win_high at ss_hot
+     - Not fixed. It is finding V1, the open row vco_high. The VCO design attempts document, section Attempt 4 drawn by the ring core, holds what stands in the way.
+     - Row vco_high and stretch row vco_win_high, on the open list and printed at every corner (``signoff run signoff/pll.toml -v`` at commit 26c96e1). The cp rows up to the highest lock point, step 2 of the Tile design document, section Order of work.
+   * - X3
+     - Kvco spreads from about 0.2 to 2.6 GHz/V at the N = 24 lock points, and one loop filter (Icp 20 uA, R2 5.3 kOhm, C2 87 pF, C1 7.9 pF) then gives, by the review's loop model with the PFD delay, 53 degrees at tt but 28 to 35 degrees at ss_hot with a settling time that takes the lock time to about 10.5 to 13.5 us, and 17 to 21 degrees in acquisition. Kvco at N = 24 is also above the 2.1 GHz/V that the area budget holds to at ff_cold (2.59) and fs_cold (2.25).
+     - Blocks lock_time_slow and threatens loop_pm and the area row
+     - Not fixed. The ss_hot figure comes from the bench segment above the knee of the foot current, where the N = 24 lock point sits because of X2. The loop sizing takes each corner's measured Kvco at its lock points and must include the PFD delay.
+     - Stretch rows vco_kvco_n16 and vco_kvco_n24 at every corner, now. Sizing report and loop bench, steps 4 and 7 of the Tile design document, section Order of work.
+   * - X4
+     - The V-to-I adds phase lag that the loop model leaves out. The pole at ``VG`` (the 240 um foot's gate against the diode's gm, 12 to 35 MHz) lags the foot current by 3 to 8 degrees at 1.4 MHz, most near VCTRL = 0.4 V at fs_hot (8.0 degrees).
+     - Threatens loop_pm and the phase_margin stretch row
+     - Not fixed. The loop sizing must include the pole.
+     - Sizing report and loop bench, steps 4 and 7 of the Tile design document, section Order of work.
+   * - X5
+     - The 80:1 foot mirror is split between the core's ground rail, which carries the ring's current, and the bias row. At ff_cold a millivolt of ground offset at ``XMD``'s source moves f by about 18 MHz at VCTRL = VDD and 16 MHz at the N = 24 lock point, so about 28 uV of 40 MHz ripple between the two grounds would reach the ref_spur stretch limit. ``XMD`` alone (3/0.35 um) has about 5.3 mV of threshold mismatch, about 95 MHz at the ff_cold top.
+     - Threatens ref_spur, and the divider margin at ff_cold
+     - Not fixed. The next core should draw ``XMD`` beside the foot on the foot's source strip, with more fingers at a lower ratio.
+     - Stretch row ref_spur, step 6 of the Tile design document, section Order of work. Not built yet.
+   * - X6
+     - The divider must follow the VCO's top at the fast corners with margin. f(VDD) at ff_cold is 1526 MHz after extraction, IBIAS 10 % high adds about 4.7 %, and mismatch has a standard deviation of about 6 % there, so at three deviations and IBIAS +10 % the divider must divide at about 2.3 GHz for div_margin.
+     - Threatens div_margin
+     - Not fixed. The divider's margin bench takes the extracted VCO at each corner, and the divider cell is sized for 2.3 GHz at ff_cold.
+     - Row div_margin and the margin bench, step 3 of the Tile design document, section Order of work. Not built yet.
