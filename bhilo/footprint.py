@@ -204,19 +204,22 @@ def macro(cell, pins, rails=None):
         raise BlockError(f"macro {cell.name} draws metal 3 within {MACRO_MET3_CLEAR} nm of its top, "
                          f"where the channel's tracks run")
     shift = db.Trans(-extent.left, -extent.bottom)
+
+    def inside(what, name, box):
+        if not extent.contains(box.p1) or not extent.contains(box.p2):
+            raise BlockError(f"macro {cell.name}: {what} {name} at {box} lies outside the cell")
+
     placed = []
     for name, (layer, box) in pins.items():
         if layer not in MACRO_PIN_LAYERS:
             raise BlockError(f"macro {cell.name}: pin {name} is on {layer}, not on {' or '.join(MACRO_PIN_LAYERS)}")
-        if not extent.contains(box.p1) or not extent.contains(box.p2):
-            raise BlockError(f"macro {cell.name}: pin {name} at {box} lies outside the cell")
+        inside("pin", name, box)
         placed.append(Pin(name, layer, shift * box))
     supplies = []
     for name, (layer, box) in (rails or {}).items():
         if layer != "met1":
             raise BlockError(f"macro {cell.name}: rail {name} is on {layer}, not on met1")
-        if not extent.contains(box.p1) or not extent.contains(box.p2):
-            raise BlockError(f"macro {cell.name}: rail {name} at {box} lies outside the cell")
+        inside("rail", name, box)
         if box.left != extent.left or box.right != extent.right:
             raise BlockError(f"macro {cell.name}: rail {name} does not run from edge to edge")
         supplies.append(Pin(name, layer, shift * box))

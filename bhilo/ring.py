@@ -376,13 +376,16 @@ def draw_core(layout, name, core, cells):
     def track_y(net):
         return first + slots[net] * PITCH
 
-    # strips
+    # strips, keeping each group's drains in the cell for its bars
+    ends = {group.drain: {"n": [], "p": []} for group in core.groups}
     for group, nstrip, pstrip, x in columns:
         nfp, pfp = prints[nstrip.drawing], prints[pstrip.drawing]
         ptrans, pframe = placed(pfp, x, p_top - pfp.height, False)
         ntrans, nframe = placed(nfp, x, n_bottom + nfp.height, True)
         cell.insert(db.CellInstArray(pfp.cell.cell_index(), ptrans))
         cell.insert(db.CellInstArray(nfp.cell.cell_index(), ntrans))
+        for kind, strip, fp, frame in (("n", nstrip, nfp, nframe), ("p", pstrip, pfp, pframe)):
+            ends[group.drain][kind] += [(frame * pin.box, strip.devices[0]) for pin in fp.pins if pin.terminal == "d"]
 
         # sources to their rails
         for terminal, column in zip(pfp.column_terminals, pfp.columns):
@@ -404,26 +407,12 @@ def draw_core(layout, name, core, cells):
     bars = {}
     for group in core.groups:
         drains, riser_x = risers[group.drain]
-        ends = {"n": [], "p": []}
-        for g, nstrip, pstrip, x in columns:
-            if g is not group:
-                continue
-            for kind, strip, frame in (("n", nstrip, placed(prints[nstrip.drawing], x, 0, True)[1]),
-                                       ("p", pstrip, placed(prints[pstrip.drawing], x, 0, False)[1])):
-                fp = prints[strip.drawing]
-                base = n_bottom + fp.height if kind == "n" else p_top - fp.height
-                for pin in fp.pins:
-                    if pin.terminal == "d":
-                        box = (frame * pin.box).moved(0, base)
-                        ends[kind].append(box.center())
-
-                        edge = n_bottom if kind == "n" else p_top
-                        draw.rect(cell, "met1", drain_patch(box, edge, kind, strip.devices[0]))
         n_bar = n_bottom + DRAIN_PATCH // 2
         p_bar = p_top - DRAIN_PATCH // 2
-        for y, kind in ((n_bar, "n"), (p_bar, "p")):
-            for point in ends[kind]:
-                via_column(cell, point.x, y)
+        for y, kind, edge in ((n_bar, "n", n_bottom), (p_bar, "p", p_top)):
+            for box, name in ends[group.drain][kind]:
+                draw.rect(cell, "met1", drain_patch(box, edge, kind, name))
+                via_column(cell, box.center().x, y)
             draw.rect(cell, "met2", db.Box(min(drains) - BAR_END, y - BAR // 2, max(drains) + BAR_END, y + BAR // 2))
             draw.via_at(cell, "met2", "met3", riser_x, y, along="x")
         draw.rect(cell, "met3", db.Box(riser_x - RISER // 2, p_bar - RISER // 2, riser_x + RISER // 2,
@@ -478,8 +467,8 @@ def draw_core(layout, name, core, cells):
     left, right_edge = exits_left - EXIT, right + EXIT
     power_rail = tap_strip(cell, left + TAP_RAIL, right_edge - TAP_RAIL, bottom_tap, "n")
     ground_rail = tap_strip(cell, left + TAP_RAIL, right_edge - TAP_RAIL, top_tap, "p")
-    power_rail = draw.rect(cell, "met1", db.Box(left, power_rail.bottom - RAIL_EXTRA, right_edge, power_rail.top))
-    ground_rail = draw.rect(cell, "met1", db.Box(left, ground_rail.bottom, right_edge, ground_rail.top + RAIL_EXTRA))
+    power_rail = db.Box(left, power_rail.bottom - RAIL_EXTRA, right_edge, power_rail.top)
+    ground_rail = db.Box(left, ground_rail.bottom, right_edge, ground_rail.top + RAIL_EXTRA)
     draw.rect(cell, "nwell", db.Box(left - NWELL_MARGIN, bottom_tap - NWELL_MARGIN, right_edge + NWELL_MARGIN,
                                     p_top + PAD_FAR + 110))
     close_implants(cell)
