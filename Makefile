@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KITRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := pll_vco
+CELLS := pll_vco pll_cp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
