@@ -1,0 +1,47 @@
+* Charge pump DC testbench
+* VCTRL and C2 are held at the FILTER source's voltage through 0 V sources, so the
+* current that the pump pushes into each node is read apart (positive out of the pump).
+
+.param vdd=1.2
+Vdd VDD 0 {vdd}
+Ibias VDD IBIAS 20u
+Vup UP 0 0
+Vdn DN 0 0
+Vlock LOCK 0 0
+Vfilter FILTER 0 0.6
+Vvctrl VCTRL FILTER 0
+Vc2 C2 FILTER 0
+XDUT VDD 0 IBIAS UP DN LOCK VCTRL C2 pll_cp
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* keep the supply level for the logic inputs
+op
+let supply = v(vdd)
+set high = "$&supply"
+destroy all
+
+* UP alone, then DN alone, acquisition off
+alter vlock dc = $high
+alter vup dc = $high
+dc vfilter 0.2 1.0 0.05
+wrdata cp_up v(vctrl) v(c2) i(vvctrl) i(vc2)
+destroy all
+
+alter vup dc = 0
+alter vdn dc = $high
+dc vfilter 0.2 1.0 0.05
+wrdata cp_dn v(vctrl) v(c2) i(vvctrl) i(vc2)
+destroy all
+
+* UP alone with LOCK low, so the acquisition unit adds its current
+alter vdn dc = 0
+alter vlock dc = 0
+alter vup dc = $high
+dc vfilter 0.05 0.85 0.8
+wrdata cp_acq v(vctrl) v(c2) i(vvctrl) i(vc2)
+destroy all
+.endc
+.end
