@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from bhilo import cpmeasure
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL = ROOT / "tests" / "cases" / "ideal_pump.spice"
+CONFIG = ROOT / "signoff" / "pll.toml"
 PORTS = "VDD VSS IBIAS UP DN LOCK VCTRL C2"
 
 # the ideal pump's currents unless a test gives its own, in A
@@ -100,3 +102,18 @@ def test_deck_text(bench):
     assert len(instances) == 1
     assert instances[0][1:-1] == ["VDD", "0", *PORTS.split()[2:]]
 
+
+def test_configuration_names_the_benches():
+    print("signoff/pll.toml runs both benches with their post scripts and holds the pump's own rows")
+    config = tomllib.loads(CONFIG.read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    for name in ("cp", "cp_leak"):
+        assert benches[name]["deck"] == f"bench/{name}.spice"
+        assert benches[name]["post"] == f".venv/bin/python -m bhilo.cpmeasure {name}"
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["cp_leak"]["figure"] == "cp_leak.leak_ua"
+    assert rows["cp_mismatch_wide"]["figure"] == "cp.mismatch_wide_pct"
+    assert rows["cp_mismatch_wide"]["stretch"] is True
+    for name in ("cp_leak", "cp_mismatch_wide"):
+        assert rows[name]["cell"] == "pll_cp"
+        assert rows[name]["at"] == {"vdd": [1.08, 1.32]}
