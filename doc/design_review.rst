@@ -91,7 +91,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - Meeting vco_high does not keep the lock points inside 0.45 to 0.85 V. A VCO that gives just 1000 MHz at 1.0 V with 1.6 GHz/V locks N = 24 near 0.975 V, which leaves the pump 0.1 V at 1.08 V, and the pump rows are measured only up to 0.9 V. At the bottom a VCO that passes vco_low can lock N = 16 near 0.22 V at ff_cold, where the stripe capacitor is at its least.
      - Blocks the release
      - The window rows vco_win_low and vco_win_high (at most 640 MHz at 0.45 V, at least 960 MHz at 0.85 V) are printed at every corner. Attempt 4's V-to-I spreads the tuning evenly over the window, so after extraction every lock point lies inside 0.45 to 0.85 V except N = 24 at ss_hot (f(0.85 V) 941 MHz) and N = 16 at sf_hot and ff_hot (f(0.45 V) 676 and 642 MHz). Those lock points lie just outside the window, so the pump rows are to be extended to them. The window rows stay stretch rows until the VCO meets them.
-     - Stretch rows vco_win_low and vco_win_high (``signoff run signoff/pll.toml -v`` at commit 26c96e1, the VCO document, section Results). The cp rows, step 2 of the Tile design document, section Order of work.
+     - Stretch rows vco_win_low and vco_win_high (``signoff run signoff/pll.toml -v`` at commit 26c96e1, the VCO document, section Results). The cp rows, and the stretch row cp_mismatch_wide, which reads the pump's mismatch from 0.2 to 1.0 V, step 2 of the Tile design document, section Order of work.
    * - V4
      - The measured Kvco spread (1.7 to 2.9 GHz/V at the N = 16 lock point and 1.9 to 3.5 GHz/V at N = 24 after extraction) breaks the loop table's 1.2 to 1.8 GHz/V. With b, Icp, N and the crossover fixed, C2 grows with Kvco, and the tile passes 40,000 um2 above a sizing Kvco of about 2.1 GHz/V.
      - Blocks the area row if the tt Kvco at N = 24 exceeds about 2.1 GHz/V
@@ -106,7 +106,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - At fs_hot an lvt pfet source switch of the pump at L = 0.35 um leaks about 0.6 uA held off at W = 5 um and 1 uA at 10 um (5 to 8 nA at ss_hot). In lock the loop cancels that current with a DN pulse of 2.0 to 2.9 ns, longer than the lock detector's 2 ns window, so LOCK toggles and the acquisition unit turns on and off with it. The cp rows measure only switched-on currents, and no lock row runs a hot corner with fast pfets.
      - Blocks LOCK at fs_hot, and the reference spur
      - The pump's net off-state current into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, with LOCK high and low (the Tile design document, section The tile). The pump is not drawn yet.
-     - A pump off-state leakage row of the project (bench cp_leak, UP and DN off, LOCK high and low, nine corners), step 2 of the Tile design document, section Order of work. Not built yet.
+     - Row cp_leak of the project (bench cp_leak, UP and DN off, LOCK high and low, nine corners at 1.08 and 1.32 V), written with its bench. It is judged once the pump is drawn, step 2 of the Tile design document, section Order of work.
    * - W2
      - A TSPC divide-by-2 of the allowed devices divides at 3 GHz at ss_hot, but divides by 1 below about 170 MHz at fs_hot and 130 MHz at ff_hot, because lvt pfet leakage flips a floating node. Locked at N = 16, the third and fourth cells run at 160 and 80 MHz, so FB runs fast and the loop rests at the low rail. The divider rows run only at 1.1 GHz and at the slow corners.
      - Blocks lock at ff_hot and fs_hot

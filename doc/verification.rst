@@ -49,6 +49,42 @@ The supply current of a tuning point is the average of the current of ``Vidd`` o
 
 The measure is compared with a second simulation in ``tests/test_vco_bench.py``, which runs ngspice with the kit's own settings (its ``spinit``) and the options of ``[spice]`` in ``signoff/pll.toml``, as signoff does. At tt, the bench's own runs (its step and length, read from the deck) at VCTRL = 0.6 and 0.7 V must agree within 2 % with the frequency that ngspice's own ``meas`` reads over 200 cycles of a 400 ns run at a 5 ps step, Kvco within 5 %, and the swing within 1 % of ngspice's peak-to-peak measure. The bench's supply current at VCTRL = 0.65 V must agree within 2 % with ngspice's own ``meas tran avg`` of the current of ``Vidd`` in a second run of the same transient, between the same two edges. The same file runs a ring with no bleed current (``tests/cases/starved_ring.spice``), which stalls at VCTRL = 0.2 V and must give no value. If you change a start bench's VCTRL points or record names, change ``START_POINTS`` in ``bhilo/vcomeasure.py`` with them, because ``tests/test_vcomeasure.py`` compares the two.
 
+Charge pump benches
+-------------------
+
+Both charge pump benches feed IBIAS with 20 uA from VDD, like the VCO benches, and drive UP, DN and LOCK from ideal sources at 0 V or at the supply. VCTRL and C2 are held at the voltage of one source (``Vfilter``), each through its own 0 V source (``Vvctrl`` and ``Vc2``), so the current that the pump pushes into each node is read apart. A current is positive where it leaves the pump. Both benches run DC sweeps only, because the row cp_mismatch_mc runs the cp bench once for each of its 40 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 20 28
+
+   * - Bench
+     - Stimulus
+     - Records
+     - Figures
+   * - cp
+     - LOCK high, with UP alone on and then DN alone on, VCTRL and C2 swept together from 0.2 to 1.0 V in steps of 0.05 V. Then LOCK low with UP alone on, VCTRL and C2 at 0.05 and 0.85 V.
+     - ``cp_up``, ``cp_dn``, ``cp_acq``
+     - ``mismatch_pct`` once, ``current_ua`` for Iup and Idn at each of the 13 points from 0.3 to 0.9 V, ``mismatch_wide_pct`` once, ``acq_up_ua`` at 0.05 and at 0.85 V
+   * - cp_leak
+     - UP and DN low, with LOCK high and then LOCK low, VCTRL and C2 swept together from 0.3 to 0.9 V in steps of 0.1 V.
+     - ``leak_lock_high``, ``leak_lock_low``
+     - ``leak_ua`` at each of the 7 points in each LOCK state, with ``leak_vctrl_ua`` and ``leak_c2_ua`` beside it (no row judges these two)
+
+Every record holds the sweep voltage, VCTRL, C2 and the currents of ``Vvctrl`` and ``Vc2``, one line for each point. The post script (``python -m bhilo.cpmeasure cp`` or ``cp_leak``) computes the figures as follows.
+
+* Iup is the current into VCTRL with UP on, and Idn the current out of VCTRL with DN on. The current into C2 is recorded but is not part of either.
+* The mismatch at a point is \|Iup - Idn\| / ((Iup + Idn) / 2), in percent. ``mismatch_pct`` is the largest over the points from 0.3 to 0.9 V, and ``mismatch_wide_pct`` the largest over every point from 0.2 to 1.0 V.
+* ``current_ua`` is printed for Iup and then Idn at each point from 0.3 to 0.9 V in order of VCTRL, so that every value is judged against the row cp_current.
+* ``acq_up_ua`` is the sum of the currents into VCTRL and into C2 with LOCK low and UP on.
+* ``leak_ua`` is the absolute value of the sum of the currents into VCTRL and into C2. The filter's R2 joins the two nodes at DC, so the loop sees only the net current. Its two parts are printed with their signs.
+
+The post script fails, and prints no figure, if a record is missing, if the run folder holds another record of the same kind, or if a record does not carry the bench's header and exactly the bench's sweep points in order, with VCTRL and C2 within 1 uV of each point. An unparsed or non-finite value fails in the same way. If Iup or Idn is zero or negative at any point from 0.2 to 1.0 V, the pump is dead there and the cp run fails as a whole. Note that a pump that is dead at 0.2 or 1.0 V alone therefore fails the binding cp rows too, although only the stretch row cp_mismatch_wide reads those points.
+
+A leak under 0.4 nA is less than a thousandth of the row's 0.4 uA, which signoff would otherwise refuse as a figure printed without its unit's prefix, so the cp_leak bench lists ``leak_ua`` in its ``as_printed``.
+
+The sweep points are also written in ``bhilo/cpmeasure.py`` (``SWEEP``, ``ACQ_POINTS`` and ``LEAK_POINTS``). If you change a deck's sweep, change them with it. ``tests/test_cp_bench.py`` runs both decks in ngspice on an ideal pump of behavioural current sources (``tests/cases/ideal_pump.spice``) and checks every printed figure against the pump's own currents, so a sweep, a sign or a LOCK state that does not match the measure fails there. The rows cp_mismatch, cp_mismatch_mc, cp_current, cp_acquisition, cp_leak and cp_mismatch_wide name the cell pll_cp, which is not in ``signoff/pll.toml`` until the pump is drawn.
+
 Lock bench
 ----------
 
