@@ -9,9 +9,12 @@ CELLS := pll_vco
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlists layouts test clean
+# current mirrors drawn at their signed-off sizes
+MIRRORS := mirror_s mirror_m mirror_l
 
-all: venv netlists layouts
+.PHONY: all venv netlists layouts mirrors test clean
+
+all: venv netlists layouts mirrors
 
 # virtual environment
 venv: $(VENV)/.done
@@ -40,6 +43,13 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/xschem/%.spice $(VENV)/.done $(wildcard bhilo/*.py bhilo/cells/*.py)
 	@mkdir -p build/gds
 	$(PY) -m bhilo.build $* $< $@
+
+# mirrors, each with the netlist that its drawing returns
+mirrors: $(MIRRORS:%=build/gds/%.gds)
+
+build/gds/mirror_%.gds: $(VENV)/.done bhilo/mirror.py bhilo/ring.py bhilo/draw.py bhilo/magic.py bhilo/footprint.py
+	@mkdir -p build/gds build/mirror
+	$(PY) -m bhilo.mirror mirror_$* $@ build/mirror/mirror_$*.spice
 
 test: venv netlists
 	$(PY) -m pytest -q tests
