@@ -7,7 +7,7 @@ import klayout.db as db
 from . import draw
 from .channel import JUMPER, RISER, SPINE, STUB, TRACK
 from .draw import nm
-from .footprint import VIA_INSET
+from .footprint import VIA_INSET, BlockError
 from .layers import METAL
 from .placement import IMPLANT_MARGIN, RAIL_BOTTOM, RAIL_TOP, STRIP_OVERHANG, TAP_BOTTOM, TAP_TOP
 
@@ -159,11 +159,27 @@ def draw_spines(top, routing, rails):
     return spines
 
 
+def check_rail_path(channel, part, rail, spine):
+    """Refuse a macro rail whose way to its spine crosses another part of the row.
+
+    Rows are mirrored in y only, so x is the same in the row and the block.
+    """
+    path = db.Box(min(rail.left, spine.left), rail.bottom, max(rail.right, spine.right), rail.top)
+    for other, fp, x in channel.row.placed:
+        if other is part:
+            continue
+        if path.overlaps(fp.extent.moved(x, 0)):
+            side = "left" if spine.left < rail.left else "right"
+            raise BlockError(f"the metal-1 rail of macro {part.name} would cross {other.name} on its way to the "
+                             f"spine; put {part.name} at the {side} end of its row")
+
+
 def draw_macro_rails(top, routing, spines):
     """Extend each macro's supply rails sideways onto the spine of their net."""
     for channel in routing.channels:
         for part, fp, x in channel.row.placed:
             for rail in fp.rails:
+                check_rail_path(channel, part, rail.box.moved(x, 0), spines[rail.terminal])
                 box = channel.to_global(rail.box.moved(x, 0))
                 spine = spines[rail.terminal]
                 reach = box + db.Box(spine.left, box.bottom, spine.right, box.top)

@@ -7,10 +7,11 @@ import time
 from pathlib import Path
 
 from . import draw, magic, netlist
+from . import mirror as mirrorlib
 from . import ring as ringlib
 from .block import lay_out
-from .footprint import BlockError, measure
-from .placement import Macro, product_core, product_hints, read_hints
+from .footprint import BlockError, macro, measure
+from .placement import Macro, product_core, product_hints, product_mirrors, read_hints, read_mirrors
 
 
 def drawing_of(device):
@@ -24,11 +25,11 @@ def drawing_of(device):
 
 
 def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=True, hints=None, macros=(),
-          core=None, log=print):
+          core=None, mirrors=None, log=print):
     """Build one block from its netlist and write its GDS; return a summary.
 
-    Without hints a product cell takes its row order and its ring core from
-    bhilo/cells/CELL.py where that exists.
+    Without hints a product cell takes its row order, its ring core and its
+    current mirrors from bhilo/cells/CELL.py where that exists.
     """
     start = time.time()
     log(f"[{cell}] reading {netlist_path}")
@@ -45,11 +46,24 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=T
         circuit = dataclasses.replace(circuit, devices={name: device for name, device in circuit.devices.items()
                                                         if name not in plan.devices})
 
+    # current mirrors take their devices out of the rows too
+    if mirrors is None:
+        mirrors = product_mirrors(cell) if hints is None else []
+    mirror_specs = []
+    for entry in mirrors:
+        spec = mirrorlib.from_netlist(circuit, entry)
+        taken = {branch.name for branch in spec.branches}
+        log(f"[{cell}] mirror {entry['name']}: {spec.kind}fet, units "
+            f"{' '.join(f'{branch.name}:{branch.units}' for branch in spec.branches)}, {spec.order}")
+        mirror_specs.append((entry["name"], spec))
+        circuit = dataclasses.replace(circuit, devices={name: device for name, device in circuit.devices.items()
+                                                        if name not in taken})
+
     # draw each distinct device once
     folder = Path(build_dir) / cell
     folder.mkdir(parents=True, exist_ok=True)
     drawings = {name: drawing_of(device) for name, device in circuit.devices.items()}
-    wanted = list(drawings.values()) + (plan.drawings if plan else [])
+    wanted = list(drawings.values()) + (plan.drawings if plan else []) + [spec.drawing for _, spec in mirror_specs]
     log(f"[{cell}] drawing {len(set(wanted))} distinct devices with magic")
     files = magic.draw(wanted, folder / "devices", kit=kit)
 
@@ -82,6 +96,9 @@ def build(cell, netlist_path, out_gds, build_dir="build", kit="sky130A", rings=T
         footprint = ringlib.build_core(layout, f"{cell}_core", plan, cells)
         nets = {pin.terminal: pin.terminal for pin in footprint.pins}
         copied.append(Macro(core["name"], "n", nets, footprint))
+    for name, spec in mirror_specs:
+        mirror_cell, pins, rails = mirrorlib.draw_cell(layout, f"{cell}_{name}", spec, layout.cell(spec.drawing.cell))
+        copied.append(Macro(name, spec.kind, {net: net for net in pins}, macro(mirror_cell, pins, rails)))
     top = layout.create_cell(cell)
 
     # place, route and label
@@ -124,12 +141,15 @@ def main(argv=None):
     parser.add_argument("out_gds")
     parser.add_argument("--build-dir", default="build")
     parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--hints", help="row hint file, a Python module with ROWS (default: bhilo/cells/CELL.py)")
+    parser.add_argument("--hints", help="row hint file, a Python module with ROWS and any MIRRORS "
+                        "(default: bhilo/cells/CELL.py)")
     parser.add_argument("--no-rings", action="store_true", help="leave out the deep n-well and tap rings")
     args = parser.parse_args(argv)
     try:
         hints = read_hints(args.hints) if args.hints else None
-        build(args.cell, args.netlist, args.out_gds, args.build_dir, args.kit, rings=not args.no_rings, hints=hints)
+        mirrors = read_mirrors(args.hints) if args.hints else None
+        build(args.cell, args.netlist, args.out_gds, args.build_dir, args.kit, rings=not args.no_rings, hints=hints,
+              mirrors=mirrors)
     except (netlist.NetlistError, magic.MagicError, BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -100,6 +100,17 @@ def product_hints(cell):
     return read_hints(path) if path.is_file() else None
 
 
+def product_mirrors(cell):
+    """Current mirrors of a product cell from MIRRORS in bhilo/cells/CELL.py, or an empty list."""
+    path = CELLS / f"{cell}.py"
+    return list(getattr(read_module(path), "MIRRORS", [])) if path.is_file() else []
+
+
+def read_mirrors(path):
+    """Current mirrors from a hint file's MIRRORS, or an empty list."""
+    return list(getattr(read_module(path), "MIRRORS", []))
+
+
 def product_core(cell):
     """Ring core of a product cell from CORE in bhilo/cells/CELL.py, or None where it has none."""
     path = CELLS / f"{cell}.py"

@@ -6,7 +6,9 @@ import pytest
 from bhilo import build, draw, magic, netlist
 from bhilo.footprint import BlockError, macro
 from bhilo.layers import DRAWING, LABEL, PIN
-from bhilo.placement import Macro, read_hints
+from bhilo.placement import Macro, read_hints, read_mirrors
+
+from kitdrc import klayout_errors, magic_errors
 
 CASES = "tests/cases"
 RING3_PORTS = ["VDD", "VSS", "IBIAS", "VCTRL", "OUT"]
@@ -375,3 +377,88 @@ def test_macro_named_like_a_device(tmp_path):
     part = Macro("XMB", "n", {"A": "VCTRL"}, macro(cell, {"A": ("met1", db.Box(0, 0, 400, 400))}))
     with pytest.raises(BlockError, match="has the name of a device"):
         build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "ring3.gds", build_dir=tmp_path, macros=[part])
+
+
+@pytest.fixture(scope="module")
+def mirrors(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirrors")
+    print(f"building mirrors with the row hint and mirrors of {CASES}/mirrors.py")
+    summary = build.build("mirrors", f"{CASES}/mirrors.spice", folder / "mirrors.gds", build_dir=folder,
+                          hints=read_hints(f"{CASES}/mirrors.py"), mirrors=read_mirrors(f"{CASES}/mirrors.py"))
+    return folder, summary
+
+
+def test_mirrors_placed_as_macros(mirrors):
+    folder, summary = mirrors
+    print(f"rows {summary['rows']}")
+    assert summary["rows"] == ["n:MN XS1 XS2 XS3", "p:XPA XPB MP"]
+    rows = summary["layout"].placement.rows
+    assert [row.mirror for row in rows] == [False, True]
+    kinds = {part.name: (part.kind, fp.kind) for row in rows for part, fp, _ in row.placed if hasattr(part, "footprint")}
+    assert kinds == {"MN": ("n", "macro"), "MP": ("p", "macro")}
+    found = labelled_ports(folder / "mirrors.gds", "mirrors")
+    assert {"VDD", "VSS", "NB", "EN", "ENB", "PG", "O1", "O2", "O3", "OA", "OB"} <= set(found)
+
+
+def test_mirror_pins_reach_their_nets(mirrors):
+    folder, summary = mirrors
+    laid = summary["layout"]
+    labels = label_points(folder / "mirrors.gds", "mirrors")
+    points, wanted = [], []
+    for channel in laid.routing.channels:
+        for part, fp, x in channel.row.placed:
+            if part.name not in ("MN", "MP"):
+                continue
+            trans = channel.trans() * db.Trans(x, 0)
+            for pin in fp.pins:
+                centre = trans * pin.box.center()
+                points.append(("met2", centre.x, centre.y))
+                wanted.append(pin.terminal)
+    nets = probe_nets(folder / "mirrors.gds", "mirrors", points + [labels[net] for net in wanted if net in labels])
+    pins, ports = nets[:len(wanted)], iter(nets[len(wanted):])
+    by_net = {}
+    for net, found in zip(wanted, pins):
+        print(f"pin {net}: net {found}")
+        by_net.setdefault(net, set()).add(found)
+        if net in labels:
+            assert found == next(ports), f"pin {net} is not joined to its port"
+    assert all(len(found) == 1 for found in by_net.values())
+    assert len({next(iter(found)) for found in by_net.values()}) == len(by_net)
+    assert set(by_net) == {"NB", "O1", "O2", "O3", "S1", "S2", "S3", "PG", "OA", "OB", "SA", "SB"}
+
+
+def test_mirrors_pass_kit_drc(mirrors):
+    folder, _ = mirrors
+    errors = klayout_errors(folder / "mirrors.gds", "mirrors", folder)
+    count = magic_errors(folder / "mirrors.gds", "mirrors", folder)
+    print(f"mirrors: KLayout {errors}, Magic {count}")
+    assert errors == {} and count == 0
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([["XS1", "MN", "XS2", "XS3"], ["XPA", "XPB", "MP"]], "put MN at the left end"),
+    ([["MN", "XS1", "XS2", "XS3"], ["XPA", "MP", "XPB"]], "put MP at the right end"),
+])
+def test_mirror_rail_crossing_refused(tmp_path, rows, message):
+    print(f"a mirror whose body rail would cross a device must fail: {message}")
+    with pytest.raises(BlockError, match=message):
+        build.build("mirrors", f"{CASES}/mirrors.spice", tmp_path / "mirrors.gds", build_dir=tmp_path, hints=rows,
+                    mirrors=read_mirrors(f"{CASES}/mirrors.py"))
+
+
+def test_mirror_of_mixed_gates_refused(tmp_path):
+    print("a mirror whose devices have two gates must fail")
+    source = open(f"{CASES}/mirrors.spice").read().replace("XMPB OB PG SB", "XMPB OB ENB SB")
+    (tmp_path / "bad.spice").write_text(source)
+    with pytest.raises(BlockError, match="mirror MP: XMPB has gate ENB, XMPA has PG"):
+        build.build("mirrors", tmp_path / "bad.spice", tmp_path / "mirrors.gds", build_dir=tmp_path,
+                    hints=read_hints(f"{CASES}/mirrors.py"), mirrors=read_mirrors(f"{CASES}/mirrors.py"))
+
+
+def test_command_line_reads_mirrors(tmp_path, capsys):
+    print("running python -m bhilo.build with the mirrors hint file, which also lists the mirrors")
+    code = build.main(["mirrors", f"{CASES}/mirrors.spice", str(tmp_path / "out.gds"), "--build-dir", str(tmp_path),
+                       "--hints", f"{CASES}/mirrors.py", "--no-rings"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "mirror MN: nfet" in output and "row p:XPA XPB MP" in output
