@@ -84,6 +84,28 @@ Each bench run's own wall time, from its deck's creation to its measurement's lo
 
 The three benches take 2,115 core seconds (35 core minutes) in all, against 4,425 before KLU (the run of commit 4287709). On 8 cores the spec check took 5 minutes. On a 2-core machine it would take about 18 minutes. A lock run of the extracted tile (up to 11 us of a larger circuit) costs at least 11 x 164 s, about 30 minutes on one thread at the cost of a simulated microsecond above, so the tile's lock rows need one job for each lock case to fit CI.
 
+Mirror bench
+------------
+
+The mirror bench solves one operating point of the three extracted mirror sizes at each corner and VDD, 18 runs in all. In ``signoff run signoff/primitives.toml -v -j 3`` at commit 37be49b, each run took 0.5 to 1.2 s from its deck's creation to its measurement's log (read with the loop above, in ``build/signoff/primitives/spec/mirror/``), 13 s in all, and the spec check reported 6 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 14 14 14
+
+   * - Bench
+     - Simulated per corner
+     - Least (s)
+     - Most (s)
+     - Nine corners (s)
+     - Elements
+   * - mirror
+     - 2 operating points (VDD 1.08 and 1.32 V)
+     - 0.5
+     - 1.2
+     - 13
+     - 66 device fingers (dummies included), 2,302 resistors
+
 CI as a whole
 -------------
 

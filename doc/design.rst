@@ -215,7 +215,7 @@ Each primitive is a Python function that takes its size parameters and returns a
      - Parameters
      - Row
    * - Current mirror with dummies
-     - device, W, L, fingers, ratio, dummies
+     - device, finger W, L, fingers per unit, branches (drain, source, units), gate, body, diode, dummies, unit order
      - mirror_error
    * - Common-centroid pair
      - device, W, L, fingers, pattern

@@ -1,7 +1,7 @@
 Layout library
 ==============
 
-The library lays out a block from the SPICE netlist that xschem writes for it, so every device size is entered once, in the schematic. Magic's sky130 generators draw the devices, and klayout.db places them in rows, wires every net, draws the rings and labels the ports. A ring core is drawn by its own generator from the same netlist and placed as one macro.
+The library lays out a block from the SPICE netlist that xschem writes for it, so every device size is entered once, in the schematic. Magic's sky130 generators draw the devices, and klayout.db places them in rows, wires every net, draws the rings and labels the ports. A ring core and each current mirror are drawn by their own generators from the same netlist and placed as macros.
 
 Building a block
 ----------------
@@ -52,7 +52,7 @@ A product block may have a row hint, ``bhilo/cells/CELL.py``, whose ``ROWS`` lis
 Macros
 ------
 
-A macro is a drawn cell that the placement treats as one wide device, for example the ring core below. Make its footprint with ``bhilo.footprint.macro(cell, pins, rails)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and ``rails`` maps a supply net to a metal-1 rail that runs from the macro's left edge to its right edge. Pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side, keep its own metal 3 at least 1 um from that edge and draw nothing on metal 4 or above, where the channel's columns may cross it. The artwork carries each rail sideways to its supply's spine (VSS to the left, VDD to the right) with a via array at the spine, so a rail must not meet any other metal 1 on its way there. Put a macro at the right end of its row when its VDD rail runs at the height of other devices in the row.
+A macro is a drawn cell that the placement treats as one wide device, for example the ring core below. Make its footprint with ``bhilo.footprint.macro(cell, pins, rails)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and ``rails`` maps a supply net to a metal-1 rail that runs from the macro's left edge to its right edge. Pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side, keep its own metal 3 at least 1 um from that edge and draw nothing on metal 4 or above, where the channel's columns may cross it. The artwork carries each rail sideways to its supply's spine (VSS to the left, VDD to the right) with a via array at the spine, so a rail must not meet any other metal 1 on its way there. The build refuses a rail whose way to its spine crosses another part of the row. Put a macro at the right end of its row when its VDD rail runs at the height of other devices in the row, and at the left end when its VSS rail does.
 
 Ring core
 ---------
@@ -98,6 +98,91 @@ Ring sizes
      - 0.63 um to the tap, 1.37 um to the deep n-well edge, 1.77 um to the outer edge
 
 The gap to the tap is 0.63 um rather than the diffusion spacing alone, because the inner block's implant may reach 0.125 um past its diffusion and the ring's own implant must clear it by 0.38 um.
+
+Current mirror
+--------------
+
+``bhilo.mirror`` draws an nfet or pfet current mirror from its parameters and returns its cell and its netlist. Every unit is one Magic device of a few fingers on its own diffusion, so branches with their own source nets never share a column, and the units stand 0.8 um apart in a row. The units of each branch are spread evenly over the row (interdigitated, ``ABAB...``), or split over two rows, the upper row being the lower one reversed, so that each branch's centroid lies at the array's centre (common-centroid). Dummy units close both ends of each row, with gate, source and drain under one metal-1 plate on the body net, which LVS drops as shorted dummies.
+
+The body's tap strip lies under a metal-1 rail, doubled in metal 2, along the bottom edge, and a common-centroid array has a second rail over its upper row, joined to the first at both sides. Sources on the body run straight down to their row's rail in metal 1. Every other drain and source, and each row's gate bar, rises on metal 2 to a metal-3 bar of its net above the gate pads, one set of bars for each row. Each net's pin rises on metal 2 beside the array, on the right, to the top edge, and crosses the bars of both rows, so the metal 3 ends at least 1.1 um below the top and the mirror can be placed as a macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Parameter
+     - Meaning
+   * - ``model``
+     - ``sky130_fd_pr__nfet_01v8_lvt`` or ``sky130_fd_pr__pfet_01v8_lvt``.
+   * - ``w``, ``l``
+     - Finger width and length in um. L must be at least 0.35 um.
+   * - ``fingers``
+     - Fingers of one unit.
+   * - ``branches``
+     - Each branch's device name, drain net, source net and number of units. The ratio is that of the unit counts. A common centroid needs an even number of units in every branch.
+   * - ``gate``, ``body``
+     - The shared gate net and the body net.
+   * - ``diode``
+     - The branch whose drain is the gate, or none (a gate driven from outside).
+   * - ``dummies``
+     - Dummy units at each end of each row.
+   * - ``order``
+     - ``interdigitated`` (one row) or ``common-centroid`` (two rows).
+
+The netlist holds one device for each branch, with W = finger W x fingers x units and nf = fingers x units. ``bhilo.mirror.check`` refuses a mirror with a branch of no units, an unknown order, an L under 0.35 um, another model, a diode whose drain is not the gate, or a branch other than the diode with its drain on the gate.
+
+A product block lists its mirrors in ``MIRRORS`` in ``bhilo/cells/CELL.py``, and a test case in its hint file beside the netlist, which ``--hints`` reads too:
+
+.. code-block:: python
+
+    MIRRORS = [{"name": "MN", "devices": ["XMN0", "XMNDN", "XMNRD"], "diode": "XMN0",
+                "order": "common-centroid", "fingers": 2, "dummies": 1}]
+
+The build takes the listed devices out of the rows, refuses them unless they share model, L, finger width, gate and body and split into whole units, and places each mirror as a macro under its ``name``, which the row hint lists. A pfet mirror goes in a pfet row, which the placement mirrors, so its pins face that row's channel as well. Put an nfet mirror at the left end of its row and a pfet mirror at the right end, because its body rail runs at the height of the row's devices.
+
+Mirror sizes
+------------
+
+``make`` draws three sizes, each with its ports labelled in its top cell, to ``build/gds/NAME.gds`` and writes the netlist that the drawing returns to ``build/mirror/NAME.spice``. Each has two dummy units, one at each end of each row, and each finger is 2 um wide with 2 fingers to a unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 8 8 14 18 14 10
+
+   * - Cell
+     - Device
+     - L (um)
+     - Ratio
+     - Units (IN, OUT)
+     - Order
+     - Area (um2)
+     - Error (%)
+   * - ``mirror_s``
+     - nfet_01v8_lvt
+     - 1
+     - 1:1
+     - 1, 1
+     - interdigitated
+     - 16.86 x 6.70 = 113.0
+     - 0.0015
+   * - ``mirror_m``
+     - pfet_01v8_lvt
+     - 0.5
+     - 1:4
+     - 1, 4
+     - interdigitated
+     - 20.87 x 6.75 = 140.8
+     - 0.0203
+   * - ``mirror_l``
+     - nfet_01v8_lvt
+     - 1
+     - 1:8
+     - 2, 16
+     - common-centroid
+     - 42.55 x 12.00 = 510.6
+     - 0.0353
+
+Ports are IN (the gate and the diode's drain), OUT and the body (VSS, or VDD for ``mirror_m``). The error is the worst of the nine corners at VDD 1.08 and 1.32 V, on the RC-extracted layouts, from ``signoff run signoff/primitives.toml`` at commit 37be49b, whose row mirror_error (at most 2 %) passed with all three sizes. The bench ``bench/mirror.spice`` takes 20 uA into IN and holds OUT at the voltage of IN, and ``bhilo.mirrormeasure`` prints 100 x abs(Iout / (ratio x Iin) - 1) for each size. The worst corner is ff_cold for ``mirror_s`` and ``mirror_l`` and fs_hot for ``mirror_m``, and VDD changes no figure, because the output is held at the input's voltage. The models carry no mismatch at these corners, and ``signoff sim signoff/primitives.toml mirror --corner tt --schematic`` at the same commit gives at most 0.000003 % on the schematic netlists, so the figures above are the extracted wiring's own error. Mismatch is not simulated, so this row says nothing about the random error of a unit pair.
 
 Net capacitance
 ---------------
