@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import draw, magic
-from .footprint import BlockError, macro, measure
+from .footprint import BlockError, measure
 from .ring import tap_strip
 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt": "n", "sky130_fd_pr__pfet_01v8_lvt": "p"}
@@ -115,7 +115,7 @@ def check(spec):
     for branch in spec.branches:
         if not isinstance(branch.units, int) or branch.units < 1:
             raise BlockError(f"branch {branch.name} has no units ({branch.units!r})")
-        if spec.body in (branch.drain,):
+        if branch.drain == spec.body:
             raise BlockError(f"branch {branch.name} has its drain on the body net {spec.body}")
         if spec.order == "common-centroid" and branch.units % 2:
             raise BlockError(f"branch {branch.name} has {branch.units} units, which two rows can't split evenly "
@@ -400,10 +400,6 @@ def draw_mirror(spec, name, folder, kit="sky130A", layout=None, ports=None):
         raise BlockError(f"{files[spec.drawing]} holds no cell {spec.drawing.cell}")
     cell, pins, rails = draw_cell(layout, name, spec, unit)
     return Drawn(cell, netlist(spec, name, ports), pins, rails, arrange(spec), layout)
-
-
-def footprint(drawn):
-    return macro(drawn.cell, drawn.pins, drawn.rails)
 
 
 def size(name):

@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from bhilo import draw, mirror, netlist
+from bhilo import mirror, netlist
 from bhilo.footprint import MACRO_MET3_CLEAR, BlockError, macro
 from bhilo.layers import DRAWING
 from bhilo.mirror import Branch, Mirror, arrange, check, from_netlist, interleave
@@ -230,7 +230,7 @@ def test_drawn_size_passes_kit_drc(drawn, name):
     assert errors == {} and count == 0
 
 
-def test_units_drawn_in_order(drawn):
+def test_every_slot_holds_one_unit(drawn):
     _, results = drawn
     result = results["mirror_l"]
     layout = result.cell.layout()
