@@ -19,6 +19,9 @@ STRAP = 300
 # two via pads would leave notches under the met2 spacing
 NECK_MIN = 600
 
+# wide metal 1 (over 3 um) needs 0.28 um to other metal 1
+WIDE_GAP = 280
+
 
 @dataclass
 class Artwork:
@@ -180,7 +183,12 @@ def draw_macro_rails(top, routing, spines):
         for part, fp, x in channel.row.placed:
             for rail in fp.rails:
                 check_rail_path(channel, part, rail.box.moved(x, 0), spines[rail.terminal])
-                box = channel.to_global(rail.box.moved(x, 0))
+                local = rail.box.moved(x, 0)
+                # join a rail that runs just above the row's own rail of the same net, so the two
+                # wide pieces of metal 1 don't stand closer than the wide-metal spacing
+                if rail.terminal == channel.row.rail and 0 < local.bottom - RAIL_TOP < WIDE_GAP:
+                    local = db.Box(local.left, RAIL_TOP - 50, local.right, local.top)
+                box = channel.to_global(local)
                 spine = spines[rail.terminal]
                 reach = box + db.Box(spine.left, box.bottom, spine.right, box.top)
                 draw.rect(top, "met1", reach)

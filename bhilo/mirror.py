@@ -285,9 +285,7 @@ def draw_cell(layout, name, spec, unit_cell):
             pads = [frame * pad for pad in fp.pads]
             if branch is None:
                 # a dummy's gate, source and drain all go to the body
-                top_pad = min(pad.bottom for pad in pads) if mirror else max(pad.top for pad in pads)
-                left, right_column = columns[0][1].left, columns[-1][1].right
-                plates.append((left, right_column, top_pad, mirror))
+                plates.append(([box for _, box in columns], pads, mirror))
                 continue
             owner = spec.branches[branch]
             for terminal, box in columns:
@@ -331,17 +329,23 @@ def draw_cell(layout, name, spec, unit_cell):
         draw.rect(cell, "met1", db.Box(right - SIDE_STRAP, lower_rail.top - 100, right, upper_rail.bottom + 100))
         top_edge = max(top_edge, upper_rail.top)
 
-    # sources on the body run straight to their row's rail, dummies are covered by one plate each
+    # sources on the body run straight to their row's rail, and each dummy's columns and pads are joined
+    # by a comb rather than one plate, which could be wide metal closer than 0.28 um to its neighbours
     for box, mirror in straps:
         if mirror:
             draw.rect(cell, "met1", db.Box(box.left, box.top - 100, box.right, rails_drawn[1].bottom + 100))
         else:
             draw.rect(cell, "met1", db.Box(box.left, lower_rail.top - 100, box.right, box.bottom + 100))
-    for left, right_column, pad_edge, mirror in plates:
-        if mirror:
-            draw.rect(cell, "met1", db.Box(left, pad_edge, right_column, rails_drawn[1].bottom + 100))
-        else:
-            draw.rect(cell, "met1", db.Box(left, lower_rail.top - 100, right_column, pad_edge))
+    for columns, pads, mirror in plates:
+        left, right_column = columns[0].left, columns[-1].right
+        pad_low = min(pad.bottom for pad in pads)
+        pad_high = max(pad.top for pad in pads)
+        draw.rect(cell, "met1", db.Box(left, pad_low, right_column, pad_high))
+        for box in columns:
+            if mirror:
+                draw.rect(cell, "met1", db.Box(box.left, pad_low, box.right, rails_drawn[1].bottom + 100))
+            else:
+                draw.rect(cell, "met1", db.Box(box.left, lower_rail.top - 100, box.right, pad_high))
 
     # risers from each terminal to its net's bar in its row's zone
     for row_index, by_net in enumerate(terminals):
