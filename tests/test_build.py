@@ -369,6 +369,27 @@ def test_macro_placed_and_reached(tmp_path):
     assert plate not in (vctrl, out, ibias)
 
 
+def test_macro_rail_joined_to_the_row_rail(tmp_path):
+    print("a pfet macro whose VDD rail runs 0.2 um above its row's VDD rail gets the gap filled")
+    layout = draw.new_layout()
+    cell = layout.create_cell("railed")
+    draw.rect(cell, "met1", (0, 0, 3000, 700))
+    draw.rect(cell, "met2", (1300, 1600, 1700, 2000))
+    draw.rect(cell, "prbndry", (0, 0, 3000, 2000))
+    pins = {"A": ("met2", db.Box(1300, 1600, 1700, 2000))}
+    part = Macro("XRAIL", "p", {"A": "VCTRL"}, macro(cell, pins, {"VDD": ("met1", db.Box(0, 0, 3000, 700))}))
+    hints = [["XMB", "XMN1", "XMS1", "XMN2", "XMS2", "XMN3", "XMS3"], ["XMP3", "XMP2", "XMP1", "XMH", "XRAIL"]]
+    summary = build.build("ring3", f"{CASES}/ring3.spice", tmp_path / "ring3.gds", build_dir=tmp_path,
+                          hints=hints, macros=[part], rings=False)
+    (channel, fp, x), = [(channel, fp, x) for channel in summary["layout"].routing.channels
+                         for placed, fp, x in channel.row.placed if placed.name == "XRAIL"]
+    frame = channel.trans() * db.Trans(x, 0) * fp.shift
+    rail, gap, row_rail = (frame * db.Point(1500, y) for y in (350, -100, -500))
+    print(f"macro rail at {rail}, gap at {gap}, row rail at {row_rail}")
+    nets = probe_nets(tmp_path / "ring3.gds", "ring3", [("met1", p.x, p.y) for p in (rail, gap, row_rail)])
+    assert len(set(nets)) == 1
+
+
 def test_macro_named_like_a_device(tmp_path):
     print("a macro with a device's instance name must fail")
     layout = draw.new_layout()

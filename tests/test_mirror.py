@@ -238,3 +238,18 @@ def test_every_slot_holds_one_unit(drawn):
     print(f"mirror_l: {len(units)} unit instances in rows {[len(row) for row in result.rows]}")
     assert len(units) == sum(len(row) for row in result.rows) == 22
     assert all(layout.cell(inst.cell_index).name.startswith("nfet_01v8_lvt_w2_l1_nf2") for inst in units)
+
+
+def test_wide_dummies_pass_kit_drc(tmp_path):
+    print("a pfet mirror with 10 um fingers, whose dummy plates would be wide metal, must pass the kit's DRC")
+    spec_ = mirror.Mirror(model="sky130_fd_pr__pfet_01v8_lvt", w=10, l=2, fingers=2,
+                          branches=[mirror.Branch("XD", "BP", "VDD", 2), mirror.Branch("XA", "A", "VDD", 4),
+                                    mirror.Branch("XB", "B", "VDD", 2)],
+                          gate="BP", body="VDD", diode="XD", dummies=1, order="common-centroid")
+    result = mirror.draw_mirror(spec_, "mirror_wide", tmp_path / "wide", ports=["BP", "A", "B", "VDD"])
+    mirror.label(result, spec_)
+    result.layout.write(str(tmp_path / "mirror_wide.gds"))
+    errors = klayout_errors(tmp_path / "mirror_wide.gds", "mirror_wide", tmp_path)
+    count = magic_errors(tmp_path / "mirror_wide.gds", "mirror_wide", tmp_path)
+    print(f"mirror_wide: KLayout {errors}, Magic {count}")
+    assert errors == {} and count == 0

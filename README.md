@@ -49,6 +49,6 @@ Every package that the project names is served by PyPI or Debian, so no substitu
 | `xschem/` | schematics and symbols |
 | `bench/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked specification and the open list |
-| `tests/` | pytest tests; `cases/` holds inputs that the project writes |
+| `tests/` | pytest tests; `cases/` holds inputs that the project writes, `faults/` the deliberate test bugs that signoff plants in a copy |
 | `doc/` | the tile design, user guide, block notes, bench costs and the design review table |
 | `runs/` | inputs and short reports of sizing and characterisation runs |
