@@ -20,6 +20,8 @@ ROWS = [
     ["XSPT1", "XSPT2", "XSUP1", "XSUP2", "XSRU1", "XSRU2", "MP"],
     ["XMTH", "XMA1", "XMA3", "XMA2", "XMNA", "XMNB", "XMOA", "XMOB", "XMNP", "XMNC", "XRR"],
     ["XMPC", "XMCA", "XMCB", "XMQA", "XMQO", "XSAU1", "XSAU2", "MB"],
-    ["XCXN", "XIUN", "XID1N", "XID2N", "XILN", "XNAN1", "XNAN2", "XNON1", "XNON2"],
-    ["XCXP", "XIUP", "XID1P", "XID2P", "XILP", "XNAP1", "XNAP2", "XNOP1", "XNOP2"],
+    ["XCXN", "XIU1N", "XIU2N", "XIU3N", "XID1N", "XID2N", "XILN", "XNAN1", "XNAN2", "XIA2N", "XIA3N", "XNON1",
+     "XNON2"],
+    ["XCXP", "XIU1P", "XIU2P", "XIU3P", "XID1P", "XID2P", "XILP", "XNAP1", "XNAP2", "XIA2P", "XIA3P", "XNOP1",
+     "XNOP2"],
 ]

@@ -105,6 +105,37 @@ def step(netlist, corner, vdd):
     return [1000 * float(found[name]) for name in names]
 
 
+def pulses(netlist, corner, vdd, which):
+    """Charge into VCTRL in fC in the first and the last of 12 reference cycles of 200 ps pulses at 40 MHz.
+
+    Gear integration, because the trapezoidal rule stops on the pair's tail node at the pulses' edges.
+    """
+    up = f"PULSE(0 {vdd} 5n 30p 30p 170p 25n)" if which in ("up", "both") else "0"
+    down = f"PULSE(0 {vdd} 5n 30p 30p 170p 25n)" if which in ("dn", "both") else "0"
+    body = [f"Vup UP 0 {up}", f"Vdn DN 0 {down}", f"Vlk LOCK 0 {vdd}", "Vc VCTRL 0 0.6", "Vc2 C2 0 0.6",
+            ".option method=gear", ".control", "tran 5p 305n 0 20p", "meas tran first integ i(Vc) from=4n to=29n",
+            "meas tran last integ i(Vc) from=279n to=304n", ".endc"]
+    found = dict(re.findall(r"^(first|last)\s+=\s+(\S+)", simulate(netlist, corner, vdd, body), re.M))
+    if set(found) != {"first", "last"}:
+        raise SystemExit("study: pulse charges missing")
+    return 1e15 * float(found["first"]), 1e15 * float(found["last"])
+
+
+def pulses_report(netlist, jobs, names):
+    cases = [(name, vdd) for name in names for vdd in (1.08, 1.32)]
+
+    def one(case):
+        name, vdd = case
+        charges = [pulses(netlist, CORNERS[name], vdd, which) for which in ("up", "dn", "both")]
+        return f"{name:8s} {vdd:4.2f}  " + "  ".join(f"{first:7.1f} {last:7.1f}" for first, last in charges)
+
+    print("corner   VDD   UP alone: first, last cycle   DN alone   both (fC into VCTRL, 4 fC is 20 uA for 200 ps)",
+          flush=True)
+    with ThreadPoolExecutor(jobs) as pool:
+        for line in pool.map(one, cases):
+            print(line, flush=True)
+
+
 def corners_report(netlist, jobs):
     cases = [(name, vdd) for name in CORNERS for vdd in (1.08, 1.32)]
 
@@ -144,7 +175,8 @@ def samples_report(netlist, jobs, samples):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python runs/cp_study/study.py")
-    parser.add_argument("what", choices=["corners", "samples", "step"])
+    parser.add_argument("what", choices=["corners", "samples", "step", "pulse"])
+    parser.add_argument("--corner", action="append", help="for pulse: corners to run (default all)")
     parser.add_argument("--netlist", default=str(NETLIST), help="netlist holding subcircuit pll_cp")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
@@ -157,6 +189,8 @@ def main(argv=None):
         corners_report(netlist, args.jobs)
     elif args.what == "samples":
         samples_report(netlist, args.jobs, args.samples)
+    elif args.what == "pulse":
+        pulses_report(netlist, args.jobs, args.corner or list(CORNERS))
     else:
         print("corner   VDD   after 50 mV: least, most, at 2 us; after 300 mV at 3 us; ripple (mV)")
         for name in CORNERS:
