@@ -15,6 +15,9 @@ JUDGED_HIGH = 0.9
 ACQ_POINTS = [0.05, 0.85]
 LEAK_POINTS = [round(0.3 + 0.1 * step, 1) for step in range(7)]
 
+# a source under 1 nA is dead: the decks' node shunts alone carry picoamperes
+DEAD_UA = 0.001
+
 # records of each bench, with their sweep points
 PUMP_RECORDS = {"cp_up": SWEEP, "cp_dn": SWEEP, "cp_acq": ACQ_POINTS}
 LEAK_RECORDS = {"leak_lock_high": LEAK_POINTS, "leak_lock_low": LEAK_POINTS}
@@ -95,9 +98,9 @@ def pump_currents(up_record, down_record):
     for point, (into_vctrl, _) in up_record.items():
         up = 1e6 * into_vctrl
         down = -1e6 * down_record[point][0]
-        if up <= 0:
+        if up < DEAD_UA:
             raise MeasureError(f"Iup is {up + 0.0:.4g} uA at {point:g} V, so UP pushes no current into VCTRL")
-        if down <= 0:
+        if down < DEAD_UA:
             raise MeasureError(f"Idn is {down + 0.0:.4g} uA at {point:g} V, so DN pulls no current out of VCTRL")
         currents[point] = (up, down)
     return currents

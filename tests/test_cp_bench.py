@@ -66,15 +66,16 @@ def test_pump_bench_on_ideal_pump(tmp_path):
 
 
 def test_pump_bench_holds_lock_high(tmp_path):
-    print("with LOCK high the acquisition unit adds nothing into C2 while UP or DN is on")
+    print("with LOCK high the acquisition unit adds nothing into C2 while UP or DN is on, beyond the")
+    print("deck's 1 Tohm node shunt, which draws 1 pA at 1 V")
     code, _, error = run_bench(tmp_path, "cp")
     assert code == 0, error
     for name in ("cp_up", "cp_dn"):
         record = cpmeasure.read_record(tmp_path / name, cpmeasure.SWEEP)
-        assert all(into_c2 == 0 for _, into_c2 in record.values())
+        assert all(abs(into_c2) < 2e-12 for _, into_c2 in record.values())
 
 
-@pytest.mark.parametrize("given, message", [({"pump_down": 0.0}, "Idn is 0 uA"), ({"pump_up": -1e-6}, "Iup is -")])
+@pytest.mark.parametrize("given, message", [({"pump_down": 0.0}, "Idn is [-0-9.e]+ uA at 0.2 V"), ({"pump_up": -1e-6}, "Iup is -")])
 def test_pump_bench_on_dead_pump(tmp_path, given, message):
     print(f"the cp bench on an ideal pump with {given} prints no figure and fails")
     code, figures, error = run_bench(tmp_path, "cp", **given)
@@ -88,9 +89,9 @@ def test_leak_bench_on_ideal_pump(tmp_path):
     code, figures, error = run_bench(tmp_path, "cp_leak")
     assert code == 0, error
     count = len(cpmeasure.LEAK_POINTS)
-    assert figures["leak_ua"] == pytest.approx([0.1] * count + [0.3] * count, rel=1e-6)
-    assert figures["leak_c2_ua"] == pytest.approx([0.1] * count + [-0.3] * count, rel=1e-6)
-    assert figures["leak_vctrl_ua"] == [0.0] * (2 * count)
+    assert figures["leak_ua"] == pytest.approx([0.1] * count + [0.3] * count, abs=1e-5)
+    assert figures["leak_c2_ua"] == pytest.approx([0.1] * count + [-0.3] * count, abs=1e-5)
+    assert figures["leak_vctrl_ua"] == pytest.approx([0.0] * (2 * count), abs=1e-5)
 
 
 @pytest.mark.parametrize("bench", ["cp", "cp_leak"])

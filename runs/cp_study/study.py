@@ -48,16 +48,18 @@ def values(output, tag, count):
 
 
 def sweep(netlist, corner, vdd, seed=None):
-    """UP alone and DN alone over VCTRL, with LOCK high; currents in uA and the replica node."""
+    """UP alone and DN alone over VCTRL with LOCK high, in uA, the replica node, and at 0.6 V with both off
+    the clamp reference in V and the supply current in uA less the 20 uA reference."""
     body = [f"Vup UP 0 0", "Vdn DN 0 0", f"Vlk LOCK 0 {vdd}", "Vc VCTRL 0 0.5", "Vc2 C2 0 0.5", ".control"]
     for tag, up, dn in (("up", vdd, 0), ("dn", 0, vdd)):
         body += [f"alter Vup dc={up}", f"alter Vdn dc={dn}", "dc Vc 0.2 1.0 0.1",
                  f"echo {tag} $&i(Vc)", f"echo {tag}x $&v(xdut.x)", "destroy all"]
-    body += [".endc"]
+    body += ["alter Vdn dc=0", "alter Vc dc=0.6", "op", "echo rest $&v(xdut.vref) $&i(Vdd)", ".endc"]
     output = simulate(netlist, corner, vdd, body, seed)
     up = [value * 1e6 for value in values(output, "up", len(POINTS))]
     down = [-value * 1e6 for value in values(output, "dn", len(POINTS))]
-    return up, down, values(output, "upx", len(POINTS))
+    reference, supply = values(output, "rest", 2)
+    return up, down, values(output, "upx", len(POINTS)), (reference, -supply * 1e6 - 20)
 
 
 def mismatch(up, down):
@@ -142,32 +144,34 @@ def corners_report(netlist, jobs):
     def one(case):
         name, vdd = case
         corner = CORNERS[name]
-        up, down, replica = sweep(netlist, corner, vdd)
+        up, down, _, (reference, supply) = sweep(netlist, corner, vdd)
         errors = mismatch(up, down)
         inner = [abs(value) for value in errors[1:8]]
-        return (f"{name:8s} {vdd:4.2f}  {max(inner):5.2f} at {POINTS[1 + inner.index(max(inner))]:.1f} V"
+        return (f"{name:8s} {vdd:4.2f}  {reference:5.3f}  {supply:5.1f}"
+                f"  {max(inner):5.2f} at {POINTS[1 + inner.index(max(inner))]:.1f} V"
                 f"  {abs(errors[0]):5.2f}  {abs(errors[8]):6.2f}  {min(up[1:8] + down[1:8]):6.2f}"
                 f"  {max(up[1:8] + down[1:8]):6.2f}  {leak(netlist, corner, vdd):6.0f}"
                 f"  {min(acquisition(netlist, corner, vdd)):5.1f}")
 
-    print("corner   VDD   mismatch 0.3-0.9 V   at 0.2  at 1.0  least I  most I  leak nA  acq uA", flush=True)
+    print("corner   VDD   VREF V  IDD uA  mismatch 0.3-0.9 V   at 0.2  at 1.0  least I  most I  leak nA  acq uA",
+          flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         for line in pool.map(one, cases):
             print(line, flush=True)
 
 
-def samples_report(netlist, jobs, samples):
-    corner = CORNERS["tt"]
+def samples_report(netlist, jobs, samples, name):
+    corner = CORNERS[name]
 
     def one(seed):
-        up, down, _ = sweep(netlist, corner, 1.08, seed)
+        up, down, _, _ = sweep(netlist, corner, 1.08, seed)
         return mismatch(up, down)
 
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(one, range(1, samples + 1)))
     worst = [max(abs(value) for value in errors[1:8]) for errors in results]
     middle = [errors[4] for errors in results]
-    print(f"tt, 1.08 V, seeds 1 to {samples}: worst mismatch over 0.3 to 0.9 V: mean {statistics.mean(worst):.2f} %, "
+    print(f"{name}, 1.08 V, seeds 1 to {samples}: worst mismatch over 0.3 to 0.9 V: mean {statistics.mean(worst):.2f} %, "
           f"standard deviation {statistics.pstdev(worst):.2f} %, largest {max(worst):.2f} % (seed {1 + worst.index(max(worst))})")
     print(f"signed mismatch at 0.6 V: mean {statistics.mean(middle):.2f} %, standard deviation "
           f"{statistics.pstdev(middle):.2f} %")
@@ -176,7 +180,7 @@ def samples_report(netlist, jobs, samples):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python runs/cp_study/study.py")
     parser.add_argument("what", choices=["corners", "samples", "step", "pulse"])
-    parser.add_argument("--corner", action="append", help="for pulse: corners to run (default all)")
+    parser.add_argument("--corner", action="append", help="corners to run: for samples (default tt) and pulse (default all)")
     parser.add_argument("--netlist", default=str(NETLIST), help="netlist holding subcircuit pll_cp")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
@@ -188,7 +192,8 @@ def main(argv=None):
     if args.what == "corners":
         corners_report(netlist, args.jobs)
     elif args.what == "samples":
-        samples_report(netlist, args.jobs, args.samples)
+        for name in args.corner or ["tt"]:
+            samples_report(netlist, args.jobs, args.samples, name)
     elif args.what == "pulse":
         pulses_report(netlist, args.jobs, args.corner or list(CORNERS))
     else:
