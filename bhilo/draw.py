@@ -174,3 +174,14 @@ def pin(cell, metal, shape, net):
     text = db.Text(net, db.Trans(centre.x, centre.y))
     cell.shapes(layer(cell.layout(), metal, "label")).insert(text)
     return shape
+
+
+def close_implants(cell):
+    """Fill the notches of under 0.4 um between a cell's pieces of implant and lvt marker."""
+    layout = cell.layout()
+    for name in ("nsdm", "psdm", "lvtn"):
+        index = layer(layout, name)
+        merged = db.Region(cell.begin_shapes_rec(index)).merged()
+        closed = merged.sized(200).sized(-200) - merged
+        for polygon in closed.each():
+            cell.shapes(index).insert(polygon)

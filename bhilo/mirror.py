@@ -379,18 +379,8 @@ def draw_cell(layout, name, spec, unit_cell):
     if spec.kind == "p":
         well_top = upper_tap.top + NWELL_MARGIN if upper_diff is not None else diff_bottom + fp.nwell.top
         draw.rect(cell, "nwell", db.Box(0, lower_tap.bottom + TAP_RAIL - NWELL_MARGIN, right, well_top))
-    close_gaps(cell)
+    draw.close_implants(cell)
     return cell, pins, {spec.body: ("met1", lower_rail)}
-
-
-def close_gaps(cell):
-    layout = cell.layout()
-    for name in ("nsdm", "psdm", "lvtn"):
-        index = draw.layer(layout, name)
-        merged = db.Region(cell.begin_shapes_rec(index)).merged()
-        closed = merged.sized(200).sized(-200) - merged
-        for polygon in closed.each():
-            cell.shapes(index).insert(polygon)
 
 
 def draw_mirror(spec, name, folder, kit="sky130A", layout=None, ports=None):

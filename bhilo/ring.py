@@ -236,16 +236,6 @@ def tap_strip(cell, left, right, bottom, kind):
     return draw.rect(cell, "met1", strip.enlarged(TAP_RAIL, TAP_RAIL))
 
 
-def close_implants(cell):
-    layout = cell.layout()
-    for name in ("nsdm", "psdm", "lvtn"):
-        index = draw.layer(layout, name)
-        merged = db.Region(cell.begin_shapes_rec(index)).merged()
-        closed = merged.sized(200).sized(-200) - merged
-        for polygon in closed.each():
-            cell.shapes(index).insert(polygon)
-
-
 def assign_slots(tracks, below):
     """Give each track the lowest free slot above the tracks that must lie under it."""
     depth = {}
@@ -471,7 +461,7 @@ def draw_core(layout, name, core, cells):
     ground_rail = db.Box(left, ground_rail.bottom, right_edge, ground_rail.top + RAIL_EXTRA)
     draw.rect(cell, "nwell", db.Box(left - NWELL_MARGIN, bottom_tap - NWELL_MARGIN, right_edge + NWELL_MARGIN,
                                     p_top + PAD_FAR + 110))
-    close_implants(cell)
+    draw.close_implants(cell)
     top = ground_rail.top
 
     # signal exits and pins on the top edge, supplies on the rails
