@@ -106,6 +106,36 @@ The mirror bench solves one operating point of the three extracted mirror sizes 
      - 13
      - 66 device fingers (dummies included), 2,302 resistors
 
+Charge pump benches
+-------------------
+
+Both pump benches solve DC sweeps of the extracted pump (68 device instances, 11,602 resistors and 5,233 fF of wiring in the netlist that ``signoff extract`` writes), the cp bench at each corner and VDD and for 40 mismatch samples at tt and 1.08 V, the cp_leak bench at each corner and VDD. These seconds come from ``signoff run signoff/pll.toml -v -j 8`` at commit 7d8920e on the 8-core machine, with two single-thread ngspice studies beside it, read with the loop above. The spec check reported 565 s for the five benches of the tile together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 12 12 12 14
+
+   * - Bench
+     - Simulated per run
+     - Least (s)
+     - Most (s)
+     - Runs
+     - All runs (s)
+   * - cp
+     - two sweeps of 17 points and one of 2 points
+     - 30
+     - 64
+     - 58
+     - 2,374
+   * - cp_leak
+     - two sweeps of 7 points
+     - 5
+     - 18
+     - 18
+     - 201
+
+The pump's benches take 2,575 core seconds (43 core minutes), more than the three VCO benches' 1,883 in the same run, because the 40 mismatch samples run the whole cp bench each. On a 2-core machine they alone would take about 22 minutes.
+
 CI as a whole
 -------------
 

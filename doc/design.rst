@@ -23,7 +23,7 @@ The tile
      - Two resettable flip-flops with a delayed AND reset, so both outputs pulse for about 200 ps in lock and the PFD has no dead zone. The lock detector asserts LOCK after 32 consecutive reference cycles whose UP and DN pulses are all shorter than a 2 ns window. One longer pulse clears the count.
    * - Charge pump
      - pll_cp
-     - PMOS and NMOS current sources, each switched at its source. An amplifier holds a replica branch at VCTRL and trims the PMOS gate until the replica's UP current equals its DN current. The amplifier sees VCTRL through a clamp at 0.3 V, so below 0.3 V the trim keeps its 0.3 V value and UP keeps its current. While LOCK is low, a second unit of the same current, biased from the plain mirror rather than from the amplifier, drives the C2 node below R2, so acquisition charges the filter at twice the pump current with no step across R2. The net off-state current of the switches into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, because the loop cancels it with a DN pulse that counts against the lock detector's window.
+     - PMOS and NMOS current sources of 20 uA, each switched at its source, the pfet switches as two in series. A replica branch carries the same sources with their switches held on. The UP sources take their gate from a trim diode, whose current is a fixed 20 uA plus the difference current of a folded-cascode nfet pair that compares the replica's output with VCTRL, so the loop settles where the replica's UP current equals its DN current with the replica at VCTRL. A third nfet of the pair, on VCTRL's side, takes a reference of 0.33 to 0.50 V over the corners, so the pair sees the larger of the two and below it the trim keeps its value there. Where the pair runs out of headroom at the slow corners, its output current falls to zero and the trim diode's fixed current alone holds UP near 20 uA. Grounded nfet and pfet capacitors on the replica's output make it the loop's dominant pole. The matched sources are drawn as common-centroid mirrors. While LOCK is low, a second unit of the same current, biased from the plain pfet mirror rather than from the trim, drives the C2 node below R2, so acquisition charges the filter at twice the pump current with no step across R2. The net off-state current of the switches into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, because the loop cancels it with a DN pulse that counts against the lock detector's window. Short pulses are the pump's weak point. A 200 ps UP pulse delivers no charge at the slow corners, because the wide sources' nodes charge through the series switches, and equal UP and DN pulses leave a net charge in every cycle (design review findings Y2 and Y3), so the PFD's 200 ps overlap does not remove the dead zone with this pump. The Charge pump document describes the block as built.
    * - Loop filter
      - pll_filter
      - R2 (xhigh_po poly) in series with C2 (the nfet_01v8_lvt stripe array), and C1 (cap_mim_m3_1) from VCTRL to VSS, stacked over C2. The C2 node is a port of the block, for the acquisition unit.
@@ -167,7 +167,7 @@ The lines are budgets, and each is replaced by the block's drawn bounding box as
      - 20,000
    * - VCO with its deep n-well and tap rings
      - 2,500
-   * - Pump, replica amplifier and bias
+   * - Pump, replica amplifier and bias (drawn: 23,016, the Charge pump document, section Layout)
      - 2,500
    * - PFD and lock detector
      - 1,200
@@ -178,7 +178,7 @@ The lines are budgets, and each is replaced by the block's drawn bounding box as
    * - Tile
      - 31,500
 
-The C2 line is taken from the bounding box of a drawn stripe pitch once the stripe array exists, and its density from the C-V sweep, both in step 4.
+The C2 line is taken from the bounding box of a drawn stripe pitch once the stripe array exists, and its density from the C-V sweep, both in step 4. With the pump as drawn, the lines add up to about 52,000 um2, above the area row's 40,000 um2, so the pump's matched area or the C2 line must shrink before the tile is assembled (design review finding Y1).
 
 Power budget
 ------------
@@ -195,7 +195,7 @@ The supply row (supply_current) is judged locked at 800 MHz at tt. Each block's 
      - 600
    * - Divider, first cell at 800 MHz
      - 400
-   * - Pump with amplifier and replica, acquisition unit off
+   * - Pump with amplifier and replica, acquisition unit off (141 at 1.08 V and 137 at 1.32 V at tt on the schematic, design review finding Y6)
      - 120
    * - PFD, lock detector and bias
      - 100

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. Findings Y1 to Y8 come from a review of the changed design once the charge pump was built, given only the specification, the Tile design document and the pump's schematic netlist. It worked its cases on the schematic with its own decks, which are not in the repository, so the figures in Y1 to Y8 are the review's own unless a run is named. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - R1
      - With VCTRL at 0 V the pump's replica amplifier balances the replica by turning its PMOS off. The main UP sources share that gate, so UP carries leakage only and a loop that starts at the low rail stays there.
      - Blocks lock from the low rail
-     - The amplifier senses VCTRL through a clamp at 0.3 V, so the trim holds its 0.3 V value below that. The acquisition unit is biased from the plain mirror, not from the amplifier.
-     - Row cp_acquisition (UP at least 30 uA at 0.05 V with LOCK low), step 2 of the Tile design document, section Order of work. Lock rows from the low rail, step 6. A start over the 40 mismatch seeds in the corner characterisation, step 9. Not built yet.
+     - Fixed. The trim pair compares the replica with the larger of VCTRL and a reference of 0.33 to 0.50 V, so below the reference the trim holds its value there, and where the pair has no headroom the trim diode's fixed current holds UP. The acquisition unit is biased from the plain mirror, not from the trim. After extraction UP gives 20.0 uA at 0.2 V at ss_cold, and UP with the acquisition unit gives at least 33.80 uA at 0.05 V (sf_cold, 1.08 V).
+     - Row cp_acquisition at 0.05 V, met (``signoff run signoff/pll.toml -v`` at commit 7d8920e). Lock rows from the low rail, step 6 of the Tile design document, section Order of work. A start over the 40 mismatch seeds in the corner characterisation, step 9.
    * - R2
      - Half the C2 stripes unwired. The slew charge halves and the phase margin stays near 45 degrees, so every lock case locks sooner and no lock row can catch the fault aimed at it.
      - Blocks the release
@@ -35,8 +35,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - R5
      - During acquisition VCTRL sits Icp times R2 above the C2 node, so at ss_hot and 1.08 V the climb to a lock point near 0.93 V ends at the pump's compliance.
      - Blocks lock_time_slow
-     - The acquisition unit drives the C2 node below R2, and the VCO keeps the slow N = 24 lock point at or below 0.85 V.
-     - Stretch row vco_win_high (960 MHz or more at 0.85 V at every corner), now. Row cp_acquisition at 0.85 V, step 2 of the Tile design document, section Order of work. lock_time_slow, step 6.
+     - The acquisition unit drives the C2 node below R2, and the VCO keeps the slow N = 24 lock point at or below 0.85 V. After extraction UP with the acquisition unit gives at least 33.16 uA at 0.85 V (sf_cold, 1.08 V).
+     - Row cp_acquisition at 0.85 V, met (``signoff run signoff/pll.toml -v`` at commit 7d8920e). Stretch row vco_win_high (960 MHz or more at 0.85 V at every corner), missed at ss_hot with 941 MHz. lock_time_slow, step 6 of the Tile design document, section Order of work.
    * - R6
      - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
      - Blocks lock from the top rail
@@ -105,8 +105,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - W1
      - At fs_hot an lvt pfet source switch of the pump at L = 0.35 um leaks about 0.6 uA held off at W = 5 um and 1 uA at 10 um (5 to 8 nA at ss_hot). In lock the loop cancels that current with a DN pulse of 2.0 to 2.9 ns, longer than the lock detector's 2 ns window, so LOCK toggles and the acquisition unit turns on and off with it. The cp rows measure only switched-on currents, and no lock row runs a hot corner with fast pfets.
      - Blocks LOCK at fs_hot, and the reference spur
-     - The pump's net off-state current into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, with LOCK high and low (the Tile design document, section The tile). The pump is not drawn yet.
-     - Row cp_leak of the project (bench cp_leak, UP and DN off, LOCK high and low, nine corners at 1.08 and 1.32 V), written with its bench. It is judged once the pump is drawn, step 2 of the Tile design document, section Order of work.
+     - Fixed. Every pfet switch of the pump is two 16/0.5 um pfets in series. After extraction the net off-state current into VCTRL and C2 is at most 0.193 uA (fs_hot, 1.08 V), against the 0.4 uA that the Tile design document, section The tile, allows.
+     - Row cp_leak of the project (bench cp_leak, UP and DN off, LOCK high and low, nine corners at 1.08 and 1.32 V), met (``signoff run signoff/pll.toml -v`` at commit 7d8920e).
    * - W2
      - A TSPC divide-by-2 of the allowed devices divides at 3 GHz at ss_hot, but divides by 1 below about 170 MHz at fs_hot and 130 MHz at ff_hot, because lvt pfet leakage flips a floating node. Locked at N = 16, the third and fourth cells run at 160 and 80 MHz, so FB runs fast and the loop rests at the low rail. The divider rows run only at 1.1 GHz and at the slow corners.
      - Blocks lock at ff_hot and fs_hot
@@ -152,3 +152,43 @@ This table holds every fault that a review of the tile's design found, with the 
      - Threatens div_margin
      - Not fixed. The divider's margin bench takes the extracted VCO at each corner, and the divider cell is sized for 2.3 GHz at ff_cold.
      - Row div_margin and the margin bench, step 3 of the Tile design document, section Order of work. Not built yet.
+   * - Y1
+     - The pump's gate area alone is about 4,440 um2, seven of its sources 360 um2 each, and the drawn block is 23,016 um2 against the 2,500 um2 that the area budget gives the pump, the amplifier and the bias. With the drawn pump the budget's lines add up to about 52,000 um2, above the area row's 40,000 um2.
+     - Blocks the area row
+     - Not fixed. The sources are sized for the 40-sample row at the headroom that VCTRL = 0.3 and 0.9 V leave (the Charge pump document, section Sizing). Smaller sources, for example at L = 2 um, need a trim that works down to 0.3 V at the cold corners (Y4) to cancel their mismatch, and the mirrors' dummies and bar zones can shrink.
+     - The pump's bounding box, printed by ``signoff run signoff/pll.toml`` as pll_cp.area_um2, now. Row area, step 6 of the Tile design document, section Order of work.
+   * - Y2
+     - A 200 ps UP pulse at 40 MHz delivers no charge into VCTRL at ss_cold and ss_hot, 1.08 V, against the 4 fC that 20 uA gives, and past this dead zone the charge grows at 74 to 183 fC per ns against 20. The source nodes of the wide sources charge through the series switches, and each pulse's charge on them empties into VCTRL after the switch opens.
+     - Blocks loop_bw and loop_pm near lock, and threatens lock_error at the slow corners. The Tile design document's PFD row, which counts on no dead zone, does not hold with this pump.
+     - Not fixed. The switch buffers now swing the switches' gates fully, which the review found short at ss_cold (UPB fell only to 0.727 V), and the dead zone stays. Steering the sources' current between VCTRL and a node held at VCTRL by a buffer, so that the sources never turn off, or much smaller sources, is the fix, and it changes the plan's source-switched pump.
+     - ``.venv/bin/python runs/cp_study/study.py pulse`` at commit 7d8920e (report ``runs/cp_study/pulse.txt``): with the full-swing buffers a 200 ps UP pulse still gives under 1 fC at 13 of the 18 corner and supply cases on the schematic, and DN alone gives +0.7 to -38 fC in the twelfth cycle. Loop bench and lock rows, steps 6 and 7 of the Tile design document, section Order of work.
+   * - Y3
+     - Equal 200 ps UP and DN pulses leave a net charge of -13 to -28 fC in every reference cycle (tt to ff_cold), -0.5 to -1.1 uA on average, most of it from the DN pulse. The loop cancels it with a longer UP pulse, as it does leakage, and that costs 1.3 to 2.8 times the 0.4 uA that the plan allows for leakage, so the static phase offset and the reference spur grow.
+     - Threatens ref_spur and the lock detector's window
+     - Not fixed, as Y2.
+     - As Y2: equal pulses leave +4.9 to -30.1 fC in the twelfth cycle.
+   * - Y4
+     - Below about 0.45 V the trim pair's tail has no headroom at the cold slow corners, so the trim falls back to its fixed diode current and the mirrors' mismatch is not cancelled. Over 40 mismatch seeds at 1.08 V the worst mismatch was 7.45 % at sf_cold (2 of 40 over 5 %) and 6.10 % at ss_cold (1 of 40), and the study below found 9.55 % and 7.78 % with the pair as reviewed. The specification's 40-sample row runs at tt, where it is met.
+     - Margin, outside the specification's sampled corner
+     - Partly fixed. The pair is 160 um wide, four times the reviewed width, so it keeps its gain nearer 0.3 V: over the study's 40 seeds the worst is now 3.45 % at sf_cold and 3.47 % at ss_cold (3.14 % at tt). Below about 0.4 V at sf_cold the trim still falls back to its fixed current. A pair that works down to 0.3 V at 1.08 V at the cold corners is the full fix. At sf_cold a pfet pair works only below about 0.32 V and an nfet pair only above about 0.45 V, so it needs a level shift that does not collapse at the top of the range.
+     - ``.venv/bin/python runs/cp_study/study.py samples --corner tt --corner sf_cold --corner ss_cold`` at commit 1e2d0d9 (the reviewed pair) and at commit 7d8920e (report ``runs/cp_study/samples.txt``). Row cp_mismatch_mc at tt.
+   * - Y5
+     - The clamp reference is not about 0.3 V. It runs from 0.33 V (ff_cold) to 0.41 V (tt) and 0.50 V (ss_hot, 1.08 V), so at ss_hot the replica is held at 0.50 V for every VCTRL below that, inside the lock window. At sf_cold the clamp does not hold, because the pair has no headroom there, and the trim keeps the fixed diode current.
+     - Minor, margin only
+     - The Charge pump document gives the reference's range. A lower reference starves the pair at tt and raised the worst of 40 samples at 0.3 V from 3.6 to 4.8 % in the sizing's scratch runs (not kept), so it was kept.
+     - ``.venv/bin/python runs/cp_study/study.py corners`` (report ``runs/cp_study/corners.txt``, column VREF). Rows cp_mismatch and cp_acquisition.
+   * - Y6
+     - The pump draws 138 uA in DC and 140 uA with 200 ps pulses at tt, 1.2 V, against the power budget's 120 uA (137 to 141 uA at 1.08 and 1.32 V in the study below). The tile's sum becomes about 1,240 uA, still under the 1.5 mA row.
+     - Minor
+     - The power budget's line names the measured figure.
+     - ``.venv/bin/python runs/cp_study/study.py corners`` (column IDD). Row supply_current, step 6 of the Tile design document, section Order of work.
+   * - Y7
+     - The acquisition unit's UP source gives 14.1 to 20.2 uA into C2 and its DN source 15.3 to 16.7 uA, not the pump's 20 uA, so acquisition runs at 34 to 40 uA rather than 40 uA and the lock-time budget's slews grow by up to a tenth.
+     - Minor
+     - Partly fixed. The DN source is 26 um wide, about 20 uA. The UP source falls at 0.85 V and 1.08 V for lack of headroom, and the row cp_acquisition is met there.
+     - Row cp_acquisition, now. Lock rows, step 6 of the Tile design document, section Order of work.
+   * - Y8
+     - After a VCTRL step from 0.55 to 0.3 V the trim settles to 1 mV in 1.44 us at ss_cold and 1.88 us at sf_cold, against 0.24 to 0.44 us at the other corners, because the pair has no headroom near 0.3 V there.
+     - Minor
+     - Not fixed, as Y4. With the wider pair, 2 us after a 50 mV step X still sits 5 to 11 mV from VCTRL at sf_cold, ss_cold and ss_hot, part of it the clamp's own offset where VCTRL is near the reference.
+     - ``.venv/bin/python runs/cp_study/study.py step`` at commit 7d8920e (report ``runs/cp_study/step.txt``).

@@ -52,7 +52,7 @@ A product block may have a row hint, ``bhilo/cells/CELL.py``, whose ``ROWS`` lis
 Macros
 ------
 
-A macro is a drawn cell that the placement treats as one wide device, for example the ring core below. Make its footprint with ``bhilo.footprint.macro(cell, pins, rails)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and ``rails`` maps a supply net to a metal-1 rail that runs from the macro's left edge to its right edge. Pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side, keep its own metal 3 at least 1 um from that edge and draw nothing on metal 4 or above, where the channel's columns may cross it. The artwork carries each rail sideways to its supply's spine (VSS to the left, VDD to the right) with a via array at the spine, so a rail must not meet any other metal 1 on its way there. The build refuses a rail whose way to its spine crosses another part of the row. Put a macro at the right end of its row when its VDD rail runs at the height of other devices in the row, and at the left end when its VSS rail does.
+A macro is a drawn cell that the placement treats as one wide device, for example the ring core below. Make its footprint with ``bhilo.footprint.macro(cell, pins, rails)``, where ``pins`` maps each pin name to its layer (``met1`` or ``met2``) and box, and ``rails`` maps a supply net to a metal-1 rail that runs from the macro's left edge to its right edge. Pass it to the build as ``bhilo.placement.Macro(name, kind, nets, footprint)`` with the row kind (``n`` or ``p``) and the net of each pin. The channel reaches each pin by a metal-2 stub from the channel side of the row and leaves every other shape of the macro alone, so the macro must keep metal 2 clear over each pin on that side, keep its own metal 3 at least 1 um from that edge and draw nothing on metal 4 or above, where the channel's columns may cross it. The artwork carries each rail sideways to its supply's spine (VSS to the left, VDD to the right) with a via array at the spine, so a rail must not meet any other metal 1 on its way there. The build refuses a rail whose way to its spine crosses another part of the row. A macro rail that runs less than 0.28 um above its row's own rail of the same net is joined to it, so that the two wide pieces of metal 1 stand as one. Put a macro at the right end of its row when its VDD rail runs at the height of other devices in the row, and at the left end when its VSS rail does.
 
 Ring core
 ---------
@@ -102,7 +102,7 @@ The gap to the tap is 0.63 um rather than the diffusion spacing alone, because t
 Current mirror
 --------------
 
-``bhilo.mirror`` draws an nfet or pfet current mirror from its parameters and returns its cell and its netlist. Every unit is one Magic device of a few fingers on its own diffusion, so branches with their own source nets never share a column, and the units stand 0.8 um apart in a row. The units of each branch are spread evenly over the row (interdigitated, ``ABAB...``), or split over two rows, the upper row being the lower one reversed, so that each branch's centroid lies at the array's centre (common-centroid). Dummy units close both ends of each row, with gate, source and drain under one metal-1 plate on the body net, which LVS drops as shorted dummies.
+``bhilo.mirror`` draws an nfet or pfet current mirror from its parameters and returns its cell and its netlist. Every unit is one Magic device of a few fingers on its own diffusion, so branches with their own source nets never share a column, and the units stand 0.8 um apart in a row. The units of each branch are spread evenly over the row (interdigitated, ``ABAB...``), or split over two rows, the upper row being the lower one reversed, so that each branch's centroid lies at the array's centre (common-centroid). Dummy units close both ends of each row, with gate, source and drain joined in metal 1 to the body net, which LVS drops as shorted dummies. The joint is a comb, a strip over each column and one across the gate pads, because one plate over a unit of wide fingers would be wide metal, which needs 0.28 um to its neighbours.
 
 The body's tap strip lies under a metal-1 rail, doubled in metal 2, along the bottom edge, and a common-centroid array has a second rail over its upper row, joined to the first at both sides. Sources on the body run straight down to their row's rail in metal 1. Every other drain and source, and each row's gate bar, rises on metal 2 to a metal-3 bar of its net above the gate pads, one set of bars for each row. Each net's pin rises on metal 2 beside the array, on the right, to the top edge, and crosses the bars of both rows, so the metal 3 ends at least 1.1 um below the top and the mirror can be placed as a macro.
 
