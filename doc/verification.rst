@@ -79,11 +79,11 @@ Every record holds the sweep voltage, VCTRL, C2 and the currents of ``Vvctrl`` a
 * ``acq_up_ua`` is the sum of the currents into VCTRL and into C2 with LOCK low and UP on.
 * ``leak_ua`` is the absolute value of the sum of the currents into VCTRL and into C2. The filter's R2 joins the two nodes at DC, so the loop sees only the net current. Its two parts are printed with their signs.
 
-The post script fails, and prints no figure, if a record is missing, if the run folder holds another record of the same kind, or if a record does not carry the bench's header and exactly the bench's sweep points in order, with VCTRL and C2 within 1 uV of each point. An unparsed or non-finite value fails in the same way. If Iup or Idn is under 1 nA at any point from 0.2 to 1.0 V, the pump is dead there and the cp run fails as a whole. Note that a pump that is dead at 0.2 or 1.0 V alone therefore fails the binding cp rows too, although only the stretch row cp_mismatch_wide reads those points.
+The post script fails, and prints no figure, if a record is missing, if the run folder holds another record of the same kind, or if a record does not carry the bench's header and exactly the bench's sweep points in order, with VCTRL and C2 within 1 uV of each point. An unparsed or non-finite value fails in the same way. If Iup or Idn is under 10 nA at any point from 0.2 to 1.0 V, the pump is dead there and the cp run fails as a whole. Note that a pump that is dead at 0.2 or 1.0 V alone therefore fails the binding cp rows too, although only the stretch row cp_mismatch_wide reads those points.
 
 A leak under 0.4 nA is less than a thousandth of the row's 0.4 uA, which signoff would otherwise refuse as a figure printed without its unit's prefix, so the cp_leak bench lists ``leak_ua`` in its ``as_printed``.
 
-The sweep points are also written in ``bhilo/cpmeasure.py`` (``SWEEP``, ``ACQ_POINTS`` and ``LEAK_POINTS``). If you change a deck's sweep, change them with it. ``tests/test_cp_bench.py`` runs both decks in ngspice on an ideal pump of behavioural current sources (``tests/cases/ideal_pump.spice``) and checks every printed figure against the pump's own currents, so a sweep, a sign or a LOCK state that does not match the measure fails there. Both decks shunt every node to ground with 1 Tohm (``rshunt``), which gives the nodes between two off switches a DC path and draws 1 pA at 1 V, and solve to a relative tolerance of 1e-4. At the default 1e-3 the extracted pump's sweeps stopped on a false point now and then, for example 595 uA of Iup at a single point of one mismatch sample, with no warning from ngspice.
+The sweep points are also written in ``bhilo/cpmeasure.py`` (``SWEEP``, ``ACQ_POINTS`` and ``LEAK_POINTS``). If you change a deck's sweep, change them with it. ``tests/test_cp_bench.py`` runs both decks in ngspice on an ideal pump of behavioural current sources (``tests/cases/ideal_pump.spice``) and checks every printed figure against the pump's own currents, so a sweep, a sign or a LOCK state that does not match the measure fails there. Both decks shunt every node to ground with 1 Gohm (``rshunt``), which gives the nodes between two off switches a DC path and draws 1 nA at 1 V, a two-hundredth of the leakage row, and solve to a relative tolerance of 1e-4. With 1 Tohm the pump planted with half its UP source found no operating point at the cold corners. At the default 1e-3 the extracted pump's sweeps stopped on a false point now and then, for example 595 uA of Iup at a single point of one mismatch sample, with no warning from ngspice.
 
 Lock bench
 ----------

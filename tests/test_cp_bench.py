@@ -59,20 +59,21 @@ def test_pump_bench_on_ideal_pump(tmp_path):
 
     judged = [point for point in cpmeasure.SWEEP if 0.3 <= point <= 0.9]
     expected = [current for point in judged for current in (ideal_up(point), 20.0)]
-    assert figures["current_ua"] == pytest.approx(expected, rel=1e-5)
-    assert figures["mismatch_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.3), 20.0)], rel=1e-5)
-    assert figures["mismatch_wide_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.2), 20.0)], rel=1e-5)
-    assert figures["acq_up_ua"] == pytest.approx([ideal_up(0.05) + 20.0, ideal_up(0.85) + 20.0], rel=1e-5)
+    # the deck's 1 Gohm node shunts add up to 1 nA
+    assert figures["current_ua"] == pytest.approx(expected, abs=2e-3)
+    assert figures["mismatch_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.3), 20.0)], abs=2e-2)
+    assert figures["mismatch_wide_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.2), 20.0)], abs=2e-2)
+    assert figures["acq_up_ua"] == pytest.approx([ideal_up(0.05) + 20.0, ideal_up(0.85) + 20.0], abs=4e-3)
 
 
 def test_pump_bench_holds_lock_high(tmp_path):
     print("with LOCK high the acquisition unit adds nothing into C2 while UP or DN is on, beyond the")
-    print("deck's 1 Tohm node shunt, which draws 1 pA at 1 V")
+    print("deck's 1 Gohm node shunt, which draws 1 nA at 1 V")
     code, _, error = run_bench(tmp_path, "cp")
     assert code == 0, error
     for name in ("cp_up", "cp_dn"):
         record = cpmeasure.read_record(tmp_path / name, cpmeasure.SWEEP)
-        assert all(abs(into_c2) < 2e-12 for _, into_c2 in record.values())
+        assert all(abs(into_c2) < 2e-9 for _, into_c2 in record.values())
 
 
 @pytest.mark.parametrize("given, message", [({"pump_down": 0.0}, "Idn is [-0-9.e]+ uA at 0.2 V"), ({"pump_up": -1e-6}, "Iup is -")])
@@ -89,9 +90,9 @@ def test_leak_bench_on_ideal_pump(tmp_path):
     code, figures, error = run_bench(tmp_path, "cp_leak")
     assert code == 0, error
     count = len(cpmeasure.LEAK_POINTS)
-    assert figures["leak_ua"] == pytest.approx([0.1] * count + [0.3] * count, abs=1e-5)
-    assert figures["leak_c2_ua"] == pytest.approx([0.1] * count + [-0.3] * count, abs=1e-5)
-    assert figures["leak_vctrl_ua"] == pytest.approx([0.0] * (2 * count), abs=1e-5)
+    assert figures["leak_ua"] == pytest.approx([0.1] * count + [0.3] * count, abs=2e-3)
+    assert figures["leak_c2_ua"] == pytest.approx([0.1] * count + [-0.3] * count, abs=2e-3)
+    assert figures["leak_vctrl_ua"] == pytest.approx([0.0] * (2 * count), abs=2e-3)
 
 
 @pytest.mark.parametrize("bench", ["cp", "cp_leak"])

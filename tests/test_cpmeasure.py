@@ -357,12 +357,12 @@ def test_bad_usage(tmp_path, monkeypatch, capsys, argv):
     assert "usage" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("down, refused", [(0.0009, True), (0.0011, False)])
+@pytest.mark.parametrize("down, refused", [(0.0099, True), (0.0101, False)])
 def test_dead_source_floor(tmp_path, monkeypatch, capsys, down, refused):
-    print(f"Idn of {down} uA, against the 0.001 uA floor of a live source, {'fails' if refused else 'passes'}")
+    print(f"Idn of {down} uA, against the 0.01 uA floor of a live source, {'fails' if refused else 'passes'}")
     pump_folder(tmp_path, down={0.6: down})
     code, figures, error = run_main(tmp_path, monkeypatch, capsys, "cp")
     if refused:
-        assert code == 1 and figures == [] and "Idn is 0.0009 uA at 0.6 V" in error
+        assert code == 1 and figures == [] and "Idn is 0.0099 uA at 0.6 V" in error
     else:
         assert code == 0 and figures
