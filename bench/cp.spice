@@ -13,11 +13,10 @@ Vvctrl VCTRL FILTER 0
 Vc2 C2 FILTER 0
 XDUT VDD 0 IBIAS UP DN LOCK VCTRL C2 pll_cp
 
-* A 1 Gohm shunt on every node gives the nodes between two off switches a DC path
-* (1 nA at 1 V), without which the pump planted with half its UP source found no
-* operating point at the cold corners. The tighter tolerance keeps the DC sweeps from
+* A 1 Tohm shunt on every node gives the nodes between two off switches a DC path
+* (1 pA at 1 V), and the tighter tolerance keeps the extracted pump's DC sweeps from
 * stopping on a false point, as KLU did at single sweep points at the default tolerance.
-.option rshunt=1e9 reltol=1e-4
+.option rshunt=1e12 reltol=1e-4
 
 .control
 set wr_singlescale

@@ -15,7 +15,7 @@ JUDGED_HIGH = 0.9
 ACQ_POINTS = [0.05, 0.85]
 LEAK_POINTS = [round(0.3 + 0.1 * step, 1) for step in range(7)]
 
-# a source under 10 nA is dead: the decks' node shunts alone carry up to 1 nA
+# a source under 10 nA is dead, whatever the decks' node shunts carry
 DEAD_UA = 0.01
 
 # records of each bench, with their sweep points

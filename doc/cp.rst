@@ -154,7 +154,14 @@ The rows are judged on the RC-extracted layout (``signoff run signoff/pll.toml -
 
 The worst point of cp_mismatch printed Iup = 19.0879 uA and Idn = 19.6851 uA, and by hand abs(19.0879 - 19.6851) / ((19.0879 + 19.6851) / 2) = 0.5972 / 19.3865 = 3.080 %, the 3.0801 % that the bench printed. That point lies where the trim pair runs out of headroom at ss_cold, so UP follows the trim diode's fixed current (19.1 uA at 0.30 and 0.35 V, 19.9 uA from 0.40 V up). Below 0.3 V the clamp holds the trim, and UP stays at 20.0 uA at 0.2 V. The acquisition unit's UP source gives 14.0 to 17.3 uA into C2 where the row is judged, less than the main pump's 20 uA, because its source has less headroom at 0.85 V and 1.08 V.
 
-The layout passes drc and lvs (68 devices and 8 ports), and pex gives 5,233 fF and 11,602 resistors of wiring. Both fault entries of ``tests/faults/pump_pmos_half_w.patch`` (the main UP source drawn at half its W) are run by the same sign-off.
+The layout passes drc and lvs (68 devices and 8 ports), and pex gives 5,233 fF and 11,602 resistors of wiring.
+
+The worst point of cp_mismatch may be a second operating point of the extracted pump rather than its only one. In that run UP reads 19.11 and 19.09 uA at 0.30 and 0.35 V at ss_cold, 1.08 V, where the trim has fallen back to its diode's fixed current, but the same deck and netlist give 19.93 and 19.90 uA with the trim still working when the node shunts are 10 Gohm or absent. The schematic shows no such step, and sweeping VCTRL up and down through 0.2 to 0.6 V gives the same currents both ways (design review finding C1).
+
+Planted fault
+-------------
+
+``tests/faults/pump_pmos_half_w.patch`` is a deliberate test bug that makes the layout build draw the main UP source (XMPUP) at half its W, in 6 of its 12 fingers, while the schematic keeps it whole. Its two entries in ``signoff/pll.toml`` expect lvs and cp_mismatch to fail. LVS catches it (XMPUP at W = 60 um against 120 um). The cp_mismatch entry catches nothing yet, and stands on the open list. With the benches' 1 Tohm node shunts, the planted pump's DC sweeps find no operating point at ff_cold, fs_cold and sf_cold at both supplies, so the item ends in error rather than failure (``signoff run`` at commit 7d8920e, 1,486 s for the fault check). With 1 Gohm shunts every planted run converges and reads 45 to 55 % of mismatch (commit ba7b969), but the clean pump's runs then stopped on false points, 537.8 uA of Iup at tt and 1.32 V and a leak of 1,859 uA at ff_hot and 1.32 V, at single points of their sweeps. Node sets on the logic and bias nodes let the planted pump reach its first operating point at sf_cold with 1 Tohm shunts, but its first sweep had not finished after 3.5 minutes, and that variant was not tried on the clean pump.
 
 Study on the schematic
 ----------------------

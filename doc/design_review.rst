@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. Findings Y1 to Y8 come from a review of the changed design once the charge pump was built, given only the specification, the Tile design document and the pump's schematic netlist. It worked its cases on the schematic with its own decks, which are not in the repository, so the figures in Y1 to Y8 are the review's own unless a run is named. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. Findings Y1 to Y8 come from a review of the changed design once the charge pump was built, given only the specification, the Tile design document and the pump's schematic netlist. It worked its cases on the schematic with its own decks, which are not in the repository, so the figures in Y1 to Y8 are the review's own unless a run is named. Finding C1 comes from the pump's own sign-off runs. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ This table holds every fault that a review of the tile's design found, with the 
      - Minor
      - Not fixed, as Y4. With the wider pair, 2 us after a 50 mV step X still sits 5 to 11 mV from VCTRL at sf_cold, ss_cold and ss_hot, part of it the clamp's own offset where VCTRL is near the reference.
      - ``.venv/bin/python runs/cp_study/study.py step`` at commit 7d8920e (report ``runs/cp_study/step.txt``).
+   * - C1
+     - The extracted pump may have a second operating point near VCTRL = 0.3 V at ss_cold and 1.08 V. In ``signoff run signoff/pll.toml`` at commit 7d8920e, UP read 19.11 and 19.09 uA at 0.30 and 0.35 V, with the trim fallen back to its diode's fixed current, which sets the row cp_mismatch's worst figure of 3.08 %. The same deck and netlist with 10 Gohm node shunts, or none, give 19.93 and 19.90 uA with the trim working. On the schematic, sweeps of VCTRL up and down through 0.2 to 0.6 V give the same currents.
+     - Minor: both points meet cp_mismatch, but the row's worst figure depends on which one the solver finds
+     - Not settled. A transient that ramps VCTRL slowly through 0.3 V at ss_cold on the extracted pump would show whether the circuit holds two states.
+     - Row cp_mismatch, met with the lower of the two points (the Charge pump document, section Results).

@@ -83,7 +83,7 @@ The post script fails, and prints no figure, if a record is missing, if the run 
 
 A leak under 0.4 nA is less than a thousandth of the row's 0.4 uA, which signoff would otherwise refuse as a figure printed without its unit's prefix, so the cp_leak bench lists ``leak_ua`` in its ``as_printed``.
 
-The sweep points are also written in ``bhilo/cpmeasure.py`` (``SWEEP``, ``ACQ_POINTS`` and ``LEAK_POINTS``). If you change a deck's sweep, change them with it. ``tests/test_cp_bench.py`` runs both decks in ngspice on an ideal pump of behavioural current sources (``tests/cases/ideal_pump.spice``) and checks every printed figure against the pump's own currents, so a sweep, a sign or a LOCK state that does not match the measure fails there. Both decks shunt every node to ground with 1 Gohm (``rshunt``), which gives the nodes between two off switches a DC path and draws 1 nA at 1 V, a two-hundredth of the leakage row, and solve to a relative tolerance of 1e-4. With 1 Tohm the pump planted with half its UP source found no operating point at the cold corners. At the default 1e-3 the extracted pump's sweeps stopped on a false point now and then, for example 595 uA of Iup at a single point of one mismatch sample, with no warning from ngspice.
+The sweep points are also written in ``bhilo/cpmeasure.py`` (``SWEEP``, ``ACQ_POINTS`` and ``LEAK_POINTS``). If you change a deck's sweep, change them with it. ``tests/test_cp_bench.py`` runs both decks in ngspice on an ideal pump of behavioural current sources (``tests/cases/ideal_pump.spice``) and checks every printed figure against the pump's own currents, so a sweep, a sign or a LOCK state that does not match the measure fails there. Both decks shunt every node to ground with 1 Tohm (``rshunt``), which gives the nodes between two off switches a DC path and draws 1 pA at 1 V, and solve to a relative tolerance of 1e-4. At the default 1e-3 the extracted pump's sweeps stopped on a false point now and then, for example 595 uA of Iup at a single point of one mismatch sample, with no warning from ngspice.
 
 Lock bench
 ----------

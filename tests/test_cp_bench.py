@@ -59,7 +59,7 @@ def test_pump_bench_on_ideal_pump(tmp_path):
 
     judged = [point for point in cpmeasure.SWEEP if 0.3 <= point <= 0.9]
     expected = [current for point in judged for current in (ideal_up(point), 20.0)]
-    # the deck's 1 Gohm node shunts add up to 1 nA
+    # the deck's node shunts add picoamperes
     assert figures["current_ua"] == pytest.approx(expected, abs=2e-3)
     assert figures["mismatch_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.3), 20.0)], abs=2e-2)
     assert figures["mismatch_wide_pct"] == pytest.approx([cpmeasure.mismatch_pct(ideal_up(0.2), 20.0)], abs=2e-2)
@@ -68,7 +68,7 @@ def test_pump_bench_on_ideal_pump(tmp_path):
 
 def test_pump_bench_holds_lock_high(tmp_path):
     print("with LOCK high the acquisition unit adds nothing into C2 while UP or DN is on, beyond the")
-    print("deck's 1 Gohm node shunt, which draws 1 nA at 1 V")
+    print("deck's 1 Tohm node shunt, which draws 1 pA at 1 V")
     code, _, error = run_bench(tmp_path, "cp")
     assert code == 0, error
     for name in ("cp_up", "cp_dn"):
