@@ -9,12 +9,13 @@ CELLS := pll_vco pll_cp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-# current mirrors drawn at their signed-off sizes
+# current mirrors and divide-by-2/3 cells drawn at their signed-off sizes
 MIRRORS := mirror_s mirror_m mirror_l
+DIV23 := div23_s div23_m div23_l
 
-.PHONY: all venv netlists layouts mirrors test clean
+.PHONY: all venv netlists layouts mirrors div23 test clean
 
-all: venv netlists layouts mirrors
+all: venv netlists layouts mirrors div23
 
 # virtual environment
 venv: $(VENV)/.done
@@ -50,6 +51,13 @@ mirrors: $(MIRRORS:%=build/gds/%.gds)
 build/gds/mirror_%.gds: $(VENV)/.done bhilo/mirror.py bhilo/ring.py bhilo/draw.py bhilo/magic.py bhilo/footprint.py
 	@mkdir -p build/gds build/mirror
 	$(PY) -m bhilo.mirror mirror_$* $@ build/mirror/mirror_$*.spice
+
+# divide-by-2/3 cells, each with the netlist that its drawing returns
+div23: $(DIV23:%=build/gds/%.gds)
+
+build/gds/div23_%.gds: $(VENV)/.done bhilo/div23.py bhilo/logic.py bhilo/draw.py bhilo/layers.py
+	@mkdir -p build/gds build/div23
+	$(PY) -m bhilo.div23 div23_$* $@ build/div23/div23_$*.spice
 
 test: venv netlists
 	$(PY) -m pytest -q tests

@@ -242,13 +242,18 @@ def start_records(folder, kind):
     folder = Path(folder)
     expected = [f"start_{kind}_{point}" for point in START_POINTS]
     present = {path.name for path in folder.glob("start_*")}
+    return require_records(folder, expected, present, kind)
+
+
+def require_records(folder, expected, present, kind):
+    """Paths of the expected records, refusing a missing one and a present one that the bench does not write."""
     missing = [name for name in expected if name not in present]
     if missing:
         raise MeasureError(f"{folder}: no record {' '.join(missing)}")
-    foreign = sorted(present - set(expected))
+    foreign = sorted(set(present) - set(expected))
     if foreign:
         raise MeasureError(f"{folder}: record {' '.join(foreign)} is not one of the {kind} bench")
-    return [folder / name for name in expected]
+    return [Path(folder) / name for name in expected]
 
 
 def start_figures(path):

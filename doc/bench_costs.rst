@@ -136,6 +136,36 @@ Both pump benches solve DC sweeps of the extracted pump (68 device instances, 11
 
 The pump's benches take 2,575 core seconds (43 core minutes), more than the three VCO benches' 1,883 in the same run, because the 40 mismatch samples run the whole cp bench each. On a 2-core machine they alone would take about 22 minutes.
 
+Divider cell benches
+--------------------
+
+Both benches run the three extracted divide-by-2/3 cells (50, 63 and 63 device fingers with 1,125, 1,426 and 1,408 resistors), the div23 bench at ss_cold and ss_hot and the div23_low bench at every corner, each for modulus 2 and 3. These seconds come from ``signoff run signoff/primitives.toml --only spec -v`` on the 8-core machine with no other run beside it, read with the loop above in ``build/signoff/primitives/spec/``. The spec check reported 153 s in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 12 12 12 14
+
+   * - Bench
+     - Simulated per run
+     - Least (s)
+     - Most (s)
+     - Runs
+     - All runs (s)
+   * - div23
+     - 25 ns at a 5 ps step, three cells at 1.1 GHz
+     - 30
+     - 36
+     - 4
+     - 137
+   * - div23_low
+     - three runs of 18 clock periods at 50 steps a period, at 330, 165 and 41.25 MHz
+     - 39
+     - 65
+     - 18
+     - 887
+
+The two benches take 1,024 core seconds (17 core minutes). On a 2-core machine they would take about 9 minutes.
+
 CI as a whole
 -------------
 

@@ -188,3 +188,26 @@ Net capacitance
 ---------------
 
 ``python -m bhilo.netcap FILE [NET ...] [--twice A:B ...]`` prints each net's total wiring capacitance in an extracted netlist, largest first. The pieces of a net that RC extraction splits (``NET__*``) count as the net, and a capacitor between two nets counts in full for both. ``--twice`` counts the coupling between two nets twice for each, as for antiphase nodes, which switch in opposite directions. Use it on the netlist that ``signoff extract signoff/pll.toml pll_vco`` writes to ``build/extracted/pll_vco.spice``.
+
+Two-row logic cell
+------------------
+
+``bhilo.logic`` draws a small CMOS logic cell from its devices alone, with no row hint. The pfets lie in one row under the VDD rail and the nfets in one row over the VSS rail, each rail on metal 1 over its own tap strip, so cells placed side by side share their rails. The devices are drawn by the generator itself rather than by Magic, so that neighbours can share diffusion:
+
+* Each device is split into equal fingers no wider than the row allows (``widest``, in um for each row), and its W is rounded down to a whole number of fingers on the 10 nm grid (``bhilo.logic.normalise``). The netlist that the cell returns carries the rounded W.
+* A pfet finger and an nfet finger with the same gate net are drawn on one poly line. The fingers are then placed left to right, greedily, so that each shares a diffusion contact with its left neighbour where both the net and the finger width agree. Among the fixed seeds 0 to 299 the placement of least area is kept, so the result does not change from one run to the next.
+* Every gate is reached by a poly pad on its net's metal-1 track in the channel between the rows. Every diffusion contact that is not on a supply rises or falls on a metal-2 strap to its net's track. Tracks are assigned by the left-edge rule. The contacts stand at least 0.4 um apart and the pads of different nets at least 0.48 um apart, so no strap or poly line can cross another, and any track order is legal.
+* Ports are labelled on their tracks, VDD and VSS on the rails.
+
+``bhilo.logic.draw_cell(layout, name, devices, ports, widest)`` returns the cell with its rows and tracks. It refuses a device that is not an lvt MOSFET or is under 0.42 um wide, and a port that no device touches, and it checks that the rows it drew hold exactly the devices it was given (fingers merged) before it draws them. ``bhilo.logic.netlist`` writes the matching subcircuit.
+
+Divide-by-2/3 cell
+------------------
+
+``bhilo.div23`` builds the divider's cell in two latch styles with the logic cell generator, and ``make`` draws its three signed-off sizes to ``build/gds/NAME.gds`` with their netlists in ``build/div23/NAME.spice``:
+
+.. code-block:: text
+
+    .venv/bin/python -m bhilo.div23 div23_m build/gds/div23_m.gds build/div23/div23_m.spice
+
+Its ports are CKI (clock in), CKO (divided clock out), MI (modulus in), MO (modulus out), P, VDD and VSS. The Divider document describes the circuit and its figures.

@@ -62,3 +62,11 @@ def magic_errors(gds, cell, folder):
     match = re.search(r"^bhilo-drc-count (\d+)", result.stdout, re.M)
     assert match, f"magic printed no error count: {result.stdout[-2000:]} {result.stderr[-2000:]}"
     return int(match.group(1))
+
+
+def kit_errors(gds, cell, folder):
+    """KLayout's items by rule and Magic's error count of one cell, printed as they come."""
+    errors = klayout_errors(gds, cell, folder)
+    count = magic_errors(gds, cell, folder)
+    print(f"{cell}: KLayout {errors}, Magic {count}")
+    return errors, count

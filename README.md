@@ -45,7 +45,7 @@ Every package that the project names is served by PyPI or Debian, so no substitu
 
 | Path | Contents |
 |---|---|
-| `bhilo/` | the library: netlist reader, Magic Tcl writer, drawing helpers, the block build's phases (footprints, placement, channel routing, artwork, rings, ports), the ring core and current mirror generators, bench measurements |
+| `bhilo/` | the library: netlist reader, Magic Tcl writer, drawing helpers, the block build's phases (footprints, placement, channel routing, artwork, rings, ports), the ring core, current mirror, two-row logic cell and divide-by-2/3 cell generators, bench measurements |
 | `xschem/` | schematics and symbols |
 | `bench/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked specification and the open list |
