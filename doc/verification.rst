@@ -90,7 +90,7 @@ Divider benches
 
 The div23 and div23_low benches run the three extracted divide-by-2/3 cells side by side, each driving one inverter, with MI high and P set by the row's modulus (2 or 3). The div23 bench clocks every size at 1.1 GHz through its own copy of the VCO's CLK buffer. The div23_low bench clocks each size alone at the lowest clock of its place in the divider, div23_l at 330 MHz, div23_m at 165 MHz and div23_s at 41.25 MHz, in three transients of 18 clock periods at 50 steps a period.
 
-Each record (``div23_s``, ``div23_m`` and ``div23_l``, or ``low_s``, ``low_m`` and ``low_l``) holds ``time clk out vdd``. The post script (``python -m bhilo.divmeasure div23`` or ``div23_low``) reads the modulus from ``SIGNOFF_MODULUS``, times the rising edges of the clock and of the output as the VCO measure does, skips the first output period and counts the input edges in each later one. ``ratio_error`` is the largest difference of a count from the modulus, an integer. A record gives no value where fewer than three output periods follow the first or more than twice the modulus of input edges follow the last output edge, and then the script prints the other sizes' values and exits with an error, so the run fails as a whole. A missing, foreign or garbled record, or a modulus outside the bench's range, fails the same way. ``tests/test_divmeasure.py`` holds a record whose edges are placed by hand with its counts, and records that divide by N + 1, drop an input pulse, stop dividing or stay low.
+Each record (``div23_s``, ``div23_m`` and ``div23_l``, or ``low_s``, ``low_m`` and ``low_l``) holds ``time clk out vdd``. The post script (``python -m bhilo.divmeasure div23`` or ``div23_low``) reads the modulus from ``SIGNOFF_MODULUS``, times the rising edges of the clock and of the output as the VCO measure does, skips the first output period and counts the input edges in each later one. ``ratio_error`` is the largest difference of a count from the modulus, an integer. A record gives no value where fewer than three output periods follow the first or more than twice the modulus of input edges follow the last output edge, and then the script prints the other sizes' values and exits with an error, so the run fails as a whole. A missing, foreign or garbled record, or a modulus outside the bench's range, fails the same way. ``tests/test_divmeasure.py`` holds a record whose edges stand at listed times, checked against the counts that those times give, and records that divide by N + 1, drop an input pulse, stop dividing or stay low.
 
 Lock bench
 ----------

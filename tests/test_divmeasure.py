@@ -95,7 +95,7 @@ def test_clean_division(tmp_path, monkeypatch, capsys, kind, modulus):
         f"* {name}: 5 output periods after the first, counts {counts}" for name in divmeasure.RECORDS[kind]]
 
 
-def hand_record():
+def listed_record():
     """Input edges every 1 ns from 0.5 ns, output edges 100 ps after every third, to 16.2 ns."""
     time = np.arange(0.0, 16.2e-9, 5e-12)
     rises = np.array([0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5, 8.5, 9.5, 10.5, 11.5, 12.5, 13.5, 14.5, 15.5]) * 1e-9
@@ -103,9 +103,9 @@ def hand_record():
     return time, pulse_train(time, rises, 0.5e-9), pulse_train(time, outputs, 1.5e-9)
 
 
-def test_hand_count(tmp_path, monkeypatch, capsys):
-    print("edges placed by hand: after the settling period, 3 input edges in each of 4 output periods")
-    bench_folder(tmp_path, "div23", [hand_record()] * 3)
+def test_count_of_listed_edges(tmp_path, monkeypatch, capsys):
+    print("edges at listed times: after the settling period, 3 input edges in each of 4 output periods")
+    bench_folder(tmp_path, "div23", [listed_record()] * 3)
     code, figures, comments, _ = run_main(tmp_path, monkeypatch, capsys, "div23", 3)
     assert code == 0
     assert comments == [f"* reading the div23 records in {tmp_path}, N = 3",
@@ -115,9 +115,9 @@ def test_hand_count(tmp_path, monkeypatch, capsys):
     assert figures == ["ratio_error = 0"] * 3
 
 
-def test_hand_count_by_2(tmp_path, monkeypatch, capsys):
-    print("the hand-placed record read at N = 2 is 1 cycle off in every period")
-    bench_folder(tmp_path, "div23", [hand_record()] * 3)
+def test_count_of_listed_edges_by_2(tmp_path, monkeypatch, capsys):
+    print("the record of listed edges read at N = 2 is 1 cycle off in every period")
+    bench_folder(tmp_path, "div23", [listed_record()] * 3)
     code, figures, _, _ = run_main(tmp_path, monkeypatch, capsys, "div23", 2)
     assert code == 0
     assert figures == ["ratio_error = 1"] * 3
@@ -125,7 +125,7 @@ def test_hand_count_by_2(tmp_path, monkeypatch, capsys):
 
 def test_counts_in_output_periods():
     print("input edges are counted after one output edge and up to and at the next")
-    time, clk, out = hand_record()
+    time, clk, out = listed_record()
     counts, reason = divmeasure.count_periods(time, clk, out, np.full(time.size, VDD), 3)
     assert counts == [3, 3, 3, 3]
     assert reason is None
