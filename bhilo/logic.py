@@ -116,8 +116,7 @@ def normalise(devices, widest):
     """The devices with each W rounded down to a whole number of fingers on the 10 nm grid."""
     result = []
     for device in devices:
-        fingers_ = [finger for finger in fingers([device], widest)]
-        total = sum(width for _, width, _ in fingers_) / 1000
+        total = sum(width for _, width, _ in fingers([device], widest)) / 1000
         result.append(Device(device.name, device.model, device.d, device.g, device.s, round(total, 3), device.l))
     return result
 
@@ -176,7 +175,6 @@ def place(units, rng):
             opened.add(net)
         pending.remove(best)
         gate_x = 0
-        new_contacts = {}
         for row, finger in best.items():
             device, width, _ = finger
             shared = shares(row, finger)
@@ -187,7 +185,6 @@ def place(units, rng):
                 left = device.s if device.d != SUPPLIES[row] else device.d
                 contact = Item("c", left, w=width)
                 contact.x = floor_x(rows, contact, row)
-                new_contacts[row] = contact
                 rows[row].append(contact)
             right = device.d if left == device.s else device.s
             previous = rows[row][-1]
@@ -351,13 +348,12 @@ def licon_column(cell, x, bottom, top):
     return strip, centres
 
 
-def stack(cell, x, y, along="y"):
-    """mcon and via1 on one spot, with their met1 pad and the met2 pad above."""
-    half = LICON // 2
-    rect(cell, "mcon", (x - half, y - half, x + half, y + half))
+def stack(cell, x, y, pad, mcon):
+    """via1, on an mcon where asked, with its met1 and met2 pads."""
+    if mcon:
+        rect(cell, "mcon", (x - LICON // 2, y - LICON // 2, x + LICON // 2, y + LICON // 2))
     via = 75
     rect(cell, "via1", (x - via, y - via, x + via, y + via))
-    pad = VIA_PAD if along == "y" else TRACK_VIA_PAD
     shape = (x - pad[0] // 2, y - pad[1] // 2, x + pad[0] // 2, y + pad[1] // 2)
     rect(cell, "met1", shape)
     rect(cell, "met2", shape)
@@ -397,7 +393,7 @@ def draw_cell(layout, name, devices, ports, widest=None, rows=None):
     result.width = width
 
     # rails with their tap strips
-    for net, tap_bottom, implant in (("VSS", TAP_EDGE, "psdm"), ("VDD", height - TAP_EDGE - TAP_HEIGHT, "nsdm")):
+    for net, tap_bottom in (("VSS", TAP_EDGE), ("VDD", height - TAP_EDGE - TAP_HEIGHT)):
         tap = (EDGE, tap_bottom, width - EDGE, tap_bottom + TAP_HEIGHT)
         rect(top, "tap", tap)
         middle = tap_bottom + TAP_HEIGHT // 2
@@ -430,9 +426,9 @@ def draw_cell(layout, name, devices, ports, widest=None, rows=None):
                     half = nm(item.device.l) // 2
                     bottom, upper = span(item.w)
                     rect(top, "diff", (run[index - 1].x - CONTACT_HALF, bottom, run[index + 1].x + CONTACT_HALF, upper))
-                    pad_y = track_y[tracks[item.net]] if item.net in tracks else None
-                    if pad_y is None:
+                    if item.net not in tracks:
                         raise LogicError(f"gate net {item.net} has no track")
+                    pad_y = track_y[tracks[item.net]]
                     if row == "p":
                         rect(top, "poly", (item.x - half, pad_y, item.x + half, p_top + POLY_END))
                     else:
@@ -453,10 +449,10 @@ def draw_cell(layout, name, devices, ports, widest=None, rows=None):
                 if item.net not in tracks:
                     continue
                 y = centres[0] if row == "p" else centres[-1]
-                stack(top, item.x, y)
+                stack(top, item.x, y, VIA_PAD, mcon=True)
                 target = track_y[tracks[item.net]]
                 rect(top, "met2", (item.x - STRAP // 2, min(y, target), item.x + STRAP // 2, max(y, target)))
-                stack_track(top, item.x, target)
+                stack(top, item.x, target, TRACK_VIA_PAD, mcon=False)
                 landings.append((item.x, target))
 
     bridge(top, "met2", sorted(set(landings)), TRACK_VIA_PAD, 140)
@@ -501,14 +497,6 @@ def bridge(cell, layer_name, spots, pad, space):
     for (x1, y1), (x2, y2) in zip(spots, spots[1:]):
         if y1 == y2 and 0 < x2 - x1 - pad[0] < space:
             rect(cell, layer_name, (x1, y1 - pad[1] // 2, x2, y1 + pad[1] // 2))
-
-
-def stack_track(cell, x, y):
-    via = 75
-    rect(cell, "via1", (x - via, y - via, x + via, y + via))
-    shape = (x - TRACK_VIA_PAD[0] // 2, y - TRACK_VIA_PAD[1] // 2, x + TRACK_VIA_PAD[0] // 2, y + TRACK_VIA_PAD[1] // 2)
-    rect(cell, "met1", shape)
-    rect(cell, "met2", shape)
 
 
 def netlist(name, ports, devices):
