@@ -13,9 +13,9 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MIRRORS := mirror_s mirror_m mirror_l
 DIV23 := div23_s div23_m div23_l
 
-.PHONY: all venv netlists layouts mirrors div23 test clean
+.PHONY: all venv netlists layouts mirrors div23 divider test clean
 
-all: venv netlists layouts mirrors div23
+all: venv netlists layouts mirrors div23 divider
 
 # virtual environment
 venv: $(VENV)/.done
@@ -58,6 +58,13 @@ div23: $(DIV23:%=build/gds/%.gds)
 build/gds/div23_%.gds: $(VENV)/.done bhilo/div23.py bhilo/logic.py bhilo/draw.py bhilo/layers.py
 	@mkdir -p build/gds build/div23
 	$(PY) -m bhilo.div23 div23_$* $@ build/div23/div23_$*.spice
+
+# four-cell divider, with the netlist that its drawing returns
+divider: build/gds/pll_div.gds
+
+build/gds/pll_div.gds: $(VENV)/.done bhilo/divider.py bhilo/div23.py bhilo/logic.py bhilo/draw.py bhilo/layers.py
+	@mkdir -p build/gds build/div
+	$(PY) -m bhilo.divider $@ build/div/pll_div.spice
 
 test: venv netlists
 	$(PY) -m pytest -q tests

@@ -24,6 +24,7 @@ XLL2 LDL OUTL VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 * div23_l at 330e6 Hz
 op
 let high = v(vdd)

@@ -27,6 +27,9 @@ LI_END = 80              # li1 beyond a licon along the strip
 NPC_ENCLOSURE = 100
 MCON_SPACE = 190
 TAP_LICON = 120         # tap around a licon along the strip
+# Space the tap's licons widely: each cut adds nodes to the extracted supply mesh,
+# and a tap needs few cuts because it carries no current.
+TAP_LICON_PITCH = 8 * (LICON + LICON_SPACE)
 MET1_AREA = 83000
 CONTACT_HALF = LICON // 2 + DIFF_ENCLOSURE
 GATE_TO_CONTACT = LICON // 2 + LICON_GATE
@@ -333,6 +336,25 @@ def runs(items):
     return result
 
 
+def rail_mcons(rows, net, first, last):
+    """Centres of a rail's mcons: one where each supply contact meets the rail, then one
+    at least every TAP_LICON_PITCH between them."""
+    wanted = sorted({item.x for row in rows.values() for item in row if item.kind == "c" and item.net == net})
+    wanted = [x for x in wanted if first <= x <= last]
+    pitch = LICON + MCON_SPACE
+    centres = []
+    for x in wanted:
+        if not centres or x - centres[-1] >= pitch:
+            centres.append(x)
+    filled = []
+    for x in [first] + centres + [last]:
+        while filled and x - filled[-1] > TAP_LICON_PITCH:
+            filled.append(min(filled[-1] + TAP_LICON_PITCH, x - pitch))
+        if not filled or x - filled[-1] >= pitch:
+            filled.append(x)
+    return filled
+
+
 def licon_column(cell, x, bottom, top):
     """Licons on a diffusion contact from bottom to top; returns the li1 strip and the licon centres."""
     height = top - bottom - 2 * DIFF_ENCLOSURE
@@ -399,9 +421,11 @@ def draw_cell(layout, name, devices, ports, widest=None, rows=None):
         middle = tap_bottom + TAP_HEIGHT // 2
         rect(top, "li1", tap)
         draw.pin(top, "met1", db.Box(0, middle - RAIL // 2, width, middle + RAIL // 2), net)
-        for pitch, cut in ((LICON + LICON_SPACE, "licon"), (LICON + MCON_SPACE, "mcon")):
-            for x in range(EDGE + TAP_LICON, width - EDGE - TAP_LICON - LICON + 1, pitch):
-                rect(top, cut, (x, middle - LICON // 2, x + LICON, middle + LICON // 2))
+        first, last = EDGE + TAP_LICON + LICON // 2, width - EDGE - TAP_LICON - LICON // 2
+        for x in range(first, last + 1, TAP_LICON_PITCH):
+            rect(top, "licon", (x - LICON // 2, middle - LICON // 2, x + LICON // 2, middle + LICON // 2))
+        for x in rail_mcons(rows, net, first, last):
+            rect(top, "mcon", (x - LICON // 2, middle - LICON // 2, x + LICON // 2, middle + LICON // 2))
 
     # wells and implants
     p_bottom = p_top - widest_p

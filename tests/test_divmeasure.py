@@ -83,7 +83,7 @@ def run_main(folder, monkeypatch, capsys, kind, modulus):
 # Clean division
 
 @pytest.mark.parametrize("kind, modulus", [("div23", 2), ("div23", 3), ("div23_low", 2), ("div23_low", 3),
-                                           ("div", 16), ("div", 31)])
+                                           ("div", 16), ("div", 31), ("div_low", 16), ("div_low", 31)])
 def test_clean_division(tmp_path, monkeypatch, capsys, kind, modulus):
     print(f"the {kind} bench dividing cleanly by {modulus}")
     clean_folder(tmp_path, kind, modulus)
@@ -133,7 +133,8 @@ def test_counts_in_output_periods():
 
 # Misdivision
 
-@pytest.mark.parametrize("kind, modulus", [("div23", 2), ("div23", 3), ("div", 16), ("div", 31)])
+@pytest.mark.parametrize("kind, modulus", [("div23", 2), ("div23", 3), ("div", 16), ("div", 31), ("div_low", 16),
+                                           ("div_low", 31)])
 def test_division_by_one_more(tmp_path, monkeypatch, capsys, kind, modulus):
     print(f"the {kind} bench dividing by {modulus + 1} instead of {modulus}")
     clean_folder(tmp_path, kind, modulus + 1)
@@ -263,7 +264,8 @@ def test_missing_record_fails(tmp_path, monkeypatch, capsys, kind):
 
 
 @pytest.mark.parametrize("kind, name", [("div23", "div23_x"), ("div23", "div23_s.old"), ("div23_low", "low_xl"),
-                                        ("div", "div_16"), ("div", "div2"), ("div", "div23_s")])
+                                        ("div", "div_16"), ("div", "div2"), ("div", "div23_s"),
+                                        ("div_low", "div_low_31"), ("div_low", "div_lowx")])
 def test_extra_record_fails(tmp_path, monkeypatch, capsys, kind, name):
     print(f"a {kind} run folder that also holds {name}")
     modulus = divmeasure.MODULI[kind][0]
@@ -345,7 +347,7 @@ def test_bad_modulus_fails(tmp_path, monkeypatch, capsys, kind, modulus, message
     assert message in error
 
 
-@pytest.mark.parametrize("argv", [[], ["other"], ["div23", "div"], ["div_low"], ["DIV"]])
+@pytest.mark.parametrize("argv", [[], ["other"], ["div23", "div"], ["low"], ["DIV"], ["margin", "div"]])
 def test_bad_usage(tmp_path, monkeypatch, capsys, argv):
     print(f"the post script refuses the arguments {argv}")
     clean_folder(tmp_path, "div", 16)

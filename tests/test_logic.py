@@ -33,7 +33,7 @@ def test_rows_draw_the_circuit(drawn, name):
     _, results = drawn
     result, text = results[name]
     latch, drive = div23.SIZES[name]
-    parts = logic.normalise(div23.devices(latch, drive), div23.WIDEST)
+    parts = logic.normalise(div23.devices(latch, drive), div23.widest_of(latch))
     print(f"{name}: {len(parts)} devices, {sum(item.kind == 'g' for row in result.rows.values() for item in row)} fingers")
     assert logic.extracted(result.rows).keys() == logic.intended(parts).keys()
     assert text.count("\nX") == len(parts) and text.startswith(f".subckt {name} " + " ".join(div23.PORTS))
@@ -109,3 +109,16 @@ def test_port_without_terminal_refused():
 def test_unknown_latch_refused():
     with pytest.raises(LogicError, match="no latch style"):
         div23.devices("dynamic", 1.0)
+
+
+@pytest.mark.parametrize("contacts", [[], [1000], [1000, 1200, 5000], [400, 9000, 9100]])
+def test_rail_mcons(contacts):
+    print(f"rail mcons for supply contacts at {contacts} nm on a rail from 385 to 10000 nm")
+    rows = {"p": [logic.Item("c", "VDD", x) for x in contacts], "n": [logic.Item("c", "VSS", 3000)]}
+    centres = logic.rail_mcons(rows, "VDD", 385, 10000)
+    pitch = logic.LICON + logic.MCON_SPACE
+    assert centres[0] == 385 and centres[-1] == 10000
+    assert all(pitch <= second - first <= logic.TAP_LICON_PITCH for first, second in zip(centres, centres[1:]))
+    kept = [x for x in contacts if all(abs(x - other) >= pitch for other in contacts if other < x)]
+    assert all(x in centres for x in kept if 385 + pitch <= x <= 10000 - pitch)
+    assert 3000 not in centres or 3000 in contacts

@@ -9,7 +9,7 @@ The blocks are drawn in xschem, sized from simulation with ngspice, and laid out
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make        # virtual environment, schematic netlists, layouts
+make        # virtual environment, schematic netlists, layouts of the blocks, primitives and divider
 make test   # unit tests and the bench measurement checks
 ```
 
@@ -45,7 +45,7 @@ Every package that the project names is served by PyPI or Debian, so no substitu
 
 | Path | Contents |
 |---|---|
-| `bhilo/` | the library: netlist reader, Magic Tcl writer, drawing helpers, the block build's phases (footprints, placement, channel routing, artwork, rings, ports), the ring core, current mirror, two-row logic cell and divide-by-2/3 cell generators, bench measurements |
+| `bhilo/` | the library: netlist reader, Magic Tcl writer, drawing helpers, the block build's phases (footprints, placement, channel routing, artwork, rings, ports), the ring core, current mirror, two-row logic cell and divide-by-2/3 cell generators, the four-cell divider, bench measurements |
 | `xschem/` | schematics and symbols |
 | `bench/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked specification and the open list |
