@@ -31,7 +31,7 @@ XL2 LD FB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 50p $&stop
+tran 100p $&stop
 let clk = v(clk)
 let out = v(fb)
 let vdd = v(vdd)

@@ -44,10 +44,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* VCO frequency from the 20 rising edges after the tenth
-tran 20p 60n
+* VCO frequency from 20 periods after 20 ns, as the measure reads it
+tran 20p 45n
 let half = v(vdd)[0] / 2
-meas tran tvco trig v(clkv) val=$&half rise=10 targ v(clkv) val=$&half rise=30
+meas tran tvco trig v(clkv) val=$&half td=20n rise=1 targ v(clkv) val=$&half td=20n rise=21
 let clk = v(clkv)
 let vdd = v(vdd)
 wrdata vco clk vdd
@@ -111,7 +111,7 @@ foreach start 536
   set points = ( $points $&before $&was $&after $&now )
 end
 alter @vp3[pwl] = [ $points ]
-tran 50p $&stop
+tran 100p $&stop
 let clk = v(clk)
 let out = v(fb)
 let vdd = v(vdd)

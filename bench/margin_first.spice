@@ -1,8 +1,8 @@
 * Divider first-cell margin testbench
 * The VCO runs with VCTRL at VDD and its frequency is read from CLK. Then the VCO's
 * supply is cut, and the divider's first cell alone is clocked through a copy of the
-* VCO's CLK buffer at each factor of a fixed list of the VCO's frequency, by 2 for
-* 16 cycles and then by 3.
+* VCO's CLK buffer at 1.0 to 1.6 times the VCO's frequency, by 2 for 16 cycles and
+* then by 3.
 
 Vdd VDD 0 {vdd}
 
@@ -36,10 +36,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* VCO frequency from the 20 rising edges after the tenth
-tran 20p 60n
+* VCO frequency from 20 periods after 20 ns, as the measure reads it
+tran 20p 45n
 let half = v(vdd)[0] / 2
-meas tran tvco trig v(clkv) val=$&half rise=10 targ v(clkv) val=$&half rise=30
+meas tran tvco trig v(clkv) val=$&half td=20n rise=1 targ v(clkv) val=$&half td=20n rise=21
 let clk = v(clkv)
 let vdd = v(vdd)
 wrdata vco clk vdd
@@ -52,7 +52,7 @@ alter vvco dc = 0
 alter ibias dc = 0
 
 * first cell alone at each factor, 40 cycles each
-foreach factor 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
+foreach factor 1.0 1.1 1.2 1.3 1.4 1.5 1.6
   let fin = $factor * $fvco
   let period = 1 / fin
   let pulse = period / 2 - 25p

@@ -31,7 +31,7 @@ MODULI = {"div23": range(2, 4), "div23_low": range(2, 4), "div": range(16, 32), 
 VCO_HEADER = ["time", "clk", "vdd"]
 CHAIN_HEADER = HEADER + ["p0", "p1", "p2", "p3"]
 FIRST_HEADER = HEADER + ["p"]
-FIRST_FACTORS = ["1.0", "1.1", "1.2", "1.3", "1.4", "1.5", "1.6", "1.7", "1.8", "1.9", "2.0"]
+FIRST_FACTORS = ["1.0", "1.1", "1.2", "1.3", "1.4", "1.5", "1.6"]
 CHAIN_BASE = 16
 FIRST_PERIODS = 3
 

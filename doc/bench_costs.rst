@@ -136,10 +136,10 @@ Both pump benches solve DC sweeps of the extracted pump (68 device instances, 11
 
 The pump's benches take 2,575 core seconds (43 core minutes), more than the three VCO benches' 1,883 in the same run, because the 40 mismatch samples run the whole cp bench each. On a 2-core machine they alone would take about 22 minutes.
 
-Divider cell benches
---------------------
+Divider benches
+---------------
 
-Both benches run the three extracted divide-by-2/3 cells (50, 63 and 63 device fingers with 1,125, 1,426 and 1,408 resistors), the div23 bench at ss_cold and ss_hot and the div23_low bench at every corner, each for modulus 2 and 3. These seconds come from ``signoff run signoff/primitives.toml --only spec -v`` on the 8-core machine with no other run beside it, read with the loop above in ``build/signoff/primitives/spec/``. The spec check reported 153 s in all.
+These seconds come from the clean-clone CI run of commit 134f9d4 (``HOME=$(mktemp -d) bash .ci/run`` on the 8-core machine), read with the loop above in ``build/signoff/pll/spec/`` and ``build/signoff/primitives/spec/``, except the div23 and div23_low lines, which come from ``signoff sim signoff/primitives.toml div23`` and ``div23_low -j 3`` at the same commit. The extracted pll_div holds 172 device fingers, 2,964 resistors and 2,263 capacitors. At a 20 ps step on one thread it costs about 380 s per simulated microsecond (the div run at ss_cold and N = 31, 57 s for 150 ns).
 
 .. list-table::
    :header-rows: 1
@@ -153,18 +153,48 @@ Both benches run the three extracted divide-by-2/3 cells (50, 63 and 63 device f
      - All runs (s)
    * - div23
      - 25 ns at a 5 ps step, three cells at 1.1 GHz
+     - 27
      - 30
-     - 36
      - 4
-     - 137
+     - 114
    * - div23_low
      - three runs of 18 clock periods at 50 steps a period, at 330, 165 and 41.25 MHz
-     - 39
-     - 65
+     - 19
+     - 22
      - 18
-     - 887
+     - 364
+   * - div
+     - 5 N + 10 cycles at 1.1 GHz, 20 ps step
+     - 26
+     - 57
+     - 32
+     - 1,329
+   * - div_low
+     - the VCO and pll_div, 20 ns and 5 N + 8 cycles at 400 MHz, 50 ps step
+     - 54
+     - 124
+     - 18
+     - 1,578
+   * - margin
+     - the VCO for 60 ns, then pll_div for 1,250 cycles at 1.21 times its frequency, 50 ps step
+     - 479
+     - 652
+     - 9
+     - 5,228
+   * - margin_first
+     - the VCO for 60 ns, then div23_l for 11 runs of 40 cycles, 10 ps step
+     - 85
+     - 106
+     - 9
+     - 851
+   * - div_idd
+     - 160 ns at 800 MHz, 10 ps step
+     - 87
+     - 87
+     - 1
+     - 87
 
-The two benches take 1,024 core seconds (17 core minutes). On a 2-core machine they would take about 9 minutes.
+The divider's benches took 9,551 core seconds (159 core minutes), and the spec check of ``signoff run signoff/pll.toml`` 1,590 s on 8 cores, against 546 s before them. The margin bench alone took 87 core minutes against the 15 aimed at. The CI run would then have taken about 67 minutes, so the commit after it runs the margin chain and div_low at a 100 ps step, reads the VCO for 45 ns in margin and margin_first, and clocks div23_l at 1.0 to 1.6 times the VCO in margin_first, and ``.ci/run`` runs the two sign-off configurations side by side. On a 2-core machine the divider's benches alone would take well over an hour.
 
 CI as a whole
 -------------

@@ -32,7 +32,7 @@ The tile
      - A three-stage pseudo-differential ring of lvt inverters at L = 0.35 um, with feed-forward inverters and keepers, starved at a common nfet foot whose current runs between two levels mirrored from IBIAS, moved between them by a degenerated nfet V-to-I on VCTRL through a folding node. A mirror comparator and two inverters give a full-swing CLK at every VCTRL from 0 to VDD. The ring, its foot, the comparator and the CLK buffer are drawn as one ring core with each node's devices together and short gate-zone tracks, and the bias and V-to-I in rows beside it. The VCO document describes the block as built.
    * - Divider
      - pll_div
-     - Four divide-by-2/3 cells in a modular chain. Cell k divides by 3 once per output cycle when P[k] is high, so N = 16 + P. The first cell toggles at the VCO frequency, and the whole chain must divide above the VCO's frequency at VCTRL = VDD by the margin of the row div_margin at every corner. Every cell must also divide at the lowest clock of its place in the chain, the VCO's frequency at VCTRL = 0 divided down, where a dynamic latch of lvt devices loses its state through pfet leakage at the fast and hot corners. The cells after the first therefore use static latches, and the first cell true single-phase latches with keepers, which hold at the VCO's lowest frequency. The chain leaves room for the range extension (moduli from 8) that a later fractional-N modulator needs. The Divider document describes the cell as built.
+     - Four divide-by-2/3 cells in a modular chain. Cell k divides by 3 once per output cycle when P[k] is high, so N = 16 + P. The first cell toggles at the VCO frequency, and the whole chain must divide above the VCO's frequency at VCTRL = VDD by the margin of the row div_margin at every corner. Every cell must also divide at the lowest clock of its place in the chain, the VCO's frequency at VCTRL = 0 divided down, where a dynamic latch of lvt devices loses its state through pfet leakage at the fast and hot corners. The cells after the first therefore use static latches, and the first cell true single-phase latches, which hold at the VCO's lowest frequency. The chain leaves room for the range extension (moduli from 8) that a later fractional-N modulator needs. The Divider document describes the cell as built.
    * - Tile
      - pll
      - Blocks, rings, supply straps and pins, laid out whole. The VCO sits in a deep n-well ring inside a substrate tap ring.

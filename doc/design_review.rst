@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. Findings Y1 to Y8 come from a review of the changed design once the charge pump was built, given only the specification, the Tile design document and the pump's schematic netlist. It worked its cases on the schematic with its own decks, which are not in the repository, so the figures in Y1 to Y8 are the review's own unless a run is named. Finding C1 comes from the pump's own sign-off runs. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
+This table holds every fault that a review of the tile's design found, with the case that shows it, how much it matters, what was done and which test or run covers it. Findings R1 to R10 come from the review of the first design, before any block was drawn. Findings S1 to S3 come from a second review of the same design. Findings V1 to V5 come from a review of the changed design once the VCO was built, given only the specification and the changed design. Findings W1 to W4 come from a review of the changed design after the first VCO layout, which looked for faults between the VCO's repair, the charge pump, the divider and the rest of the loop. That review worked its figures at the worst corner with short ngspice decks on the kit's models, and those decks are not in the repository, so the figures in W1 to W4 are the review's own and name no run. Findings X1 to X6 come from a review of the changed design after the fourth VCO attempt (the folded V-to-I and the ring core), given only the specification, the Tile design document, the VCO document and the VCO's schematic netlist. It too worked its cases with its own decks, which are not in the repository, with the ring's wiring modelled as 17 to 19 fF on each ring node, so the figures in X1 to X6 are the review's own unless a run is named. Findings Y1 to Y8 come from a review of the changed design once the charge pump was built, given only the specification, the Tile design document and the pump's schematic netlist. It worked its cases on the schematic with its own decks, which are not in the repository, so the figures in Y1 to Y8 are the review's own unless a run is named. Finding C1 comes from the pump's own sign-off runs, and finding D1 from the divider's own runs. A finding whose part is not built yet names the step of the Tile design document, section Order of work, that adds its cover. A row that exists already stands on the open list ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
      - Blocks lock from the top rail
      - The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider is designed for 1.2 times the VCO's frequency at VCTRL = VDD at every corner.
-     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, on the open list until the block pll_div and its margin bench are built (the Divider document, section Open items). Row div23_speed of each cell size at 1.1 GHz, open: after extraction the cells divide at 0.5 to 0.7 GHz at ss_cold (the Divider document, section Results). lock_time_fast, step 6.
+     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, whose margin bench runs the extracted VCO and pll_div in one deck and steps P through every modulus at 1.21 times the VCO's f(VDD), open: pll_div gives no value at ss_cold (the Divider document, section Results). Stretch row div_first_margin, the first cell alone over the VCO. Row div23_speed of each cell size at 1.1 GHz, open. lock_time_fast, step 6.
    * - R7
      - A lock bench that stops on LOCK or at 10 us can report lock after 8 in-band cycles at 9.8 us, and can stop while 2 ns of phase error still moves the frequency by 1 to 2 %.
      - Minor
@@ -66,7 +66,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - The lock rows read only FB. A tile whose modulus bits reach the divider in reverse order divides by 17 for N = 24, locks with FB at 25 ns and CLK at 680 MHz, and passes both lock rows. Any steady misdivision inside the tile hides in the same way.
      - Blocks the release
      - The lock bench takes the frequency error from CLK against N times 40 MHz over the 40 counted cycles, and prints no value unless every FB period in them holds exactly N CLK cycles.
-     - Rule of the lock bench, step 6 of the Tile design document, section Order of work, with a measure test of a record that divides by N + 1. It stands in the reasons of the open rows ``pll:spec:lock_time`` and ``pll:spec:lock_error``. Not built yet. Row div_moduli, whose bench drives P[3:0] at the block's own ports, so bits wired in the wrong order inside pll_div fail it; the divider measure's tests include a record that divides by N + 1 (``tests/test_divmeasure.py``). The block is not built yet.
+     - Rule of the lock bench, step 6 of the Tile design document, section Order of work, with a measure test of a record that divides by N + 1. It stands in the reasons of the open rows ``pll:spec:lock_time`` and ``pll:spec:lock_error``. Not built yet. Row div_moduli, whose bench drives P0 to P3 at pll_div's own ports, so bits wired in the wrong order inside the block fail it, open after extraction (no value at 1.1 GHz), with every modulus tried dividing on the schematic. The margin bench steps P through all sixteen moduli at the block's ports in one run, and ``tests/test_divider.py`` checks that each P bit reaches only its own cell.
    * - S2
      - Every row passes with a LOCK output that never rises. A stuck counter bit or a detector window too short at one corner leaves the acquisition current on, and a microcontroller that waits for LOCK never takes CLK.
      - Blocks the release
@@ -110,8 +110,8 @@ This table holds every fault that a review of the tile's design found, with the 
    * - W2
      - A TSPC divide-by-2 of the allowed devices divides at 3 GHz at ss_hot, but divides by 1 below about 170 MHz at fs_hot and 130 MHz at ff_hot, because lvt pfet leakage flips a floating node. Locked at N = 16, the third and fourth cells run at 160 and 80 MHz, so FB runs fast and the loop rests at the low rail. The divider rows run only at 1.1 GHz and at the slow corners.
      - Blocks lock at ff_hot and fs_hot
-     - Fixed in the cell. The cells after the first use static latches, which divide at 10 MHz at the hot corners. The first cell keeps true single-phase latches for speed, with keepers on its output, its modulus flag and its precharged nodes; it divides by 1 below 160 MHz at fs_hot and 120 to 160 MHz at ff_hot, while the drawn VCO runs at 410 to 516 MHz with VCTRL at 0 V (``.venv/bin/python runs/div_study/study.py floor``, report ``runs/div_study/report.txt``). The Divider document, section Latches, gives the choice.
-     - Own row div23_low, each size at the lowest clock of its place in the chain with 20 % to spare, by 2 and by 3, nine corners, met after extraction (``signoff run signoff/primitives.toml -v``). Own row div_low, the chain at N = 16 and 31 from the VCO at VCTRL = 0, on the open list until pll_div is built.
+     - Fixed in the cells. The cells after the first use static latches, which hold at 10 MHz at the hot corners. The first cell keeps true single-phase latches for speed, without keepers, and on the schematic divides at 160 MHz at fs_hot and ff_hot and by 1 at 120 MHz (``.venv/bin/python runs/div_study/study.py floor``, report ``runs/div_study/report.txt``), while the drawn VCO runs at 410 to 516 MHz with VCTRL at 0 V.
+     - Own row div23_low, each size at the lowest clock of its place in the chain with 20 % to spare, by 2 and by 3, nine corners, met after extraction (``signoff sim signoff/primitives.toml div23_low`` at commit 134f9d4). Own row div_low, pll_div at N = 16 and 31 clocked by the extracted VCO at VCTRL = 0, nine corners, met after extraction (``signoff sim signoff/pll.toml div_low`` at commit 134f9d4).
    * - W3
      - More ring current barely raises the VCO's top at ss_hot, where the ring's own devices set it with VN near 60 mV. Doubling the limiting nfet gives 1.6 % more at ss_hot and 12 % more at ff_cold, and a foot 1.5 times wider gives 4.9 % and 11 %. Each percent gained at ss costs 2 to 7 % more top frequency at ff_cold, which the divider's margin must follow. Without another lever the redrawn ring must hold each ring node under about 7 fF.
      - Blocks vco_high and div_margin
@@ -121,7 +121,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - A search for div_margin that bisects over every modulus runs about 10 us of simulated time a trial at nine corners, about 61 us for six steps. At the extracted divider's expected cost that is 50 to 150 core minutes, more than the budget line for all the small benches.
      - Blocks the CI budget
      - One transient per corner at 1.2 times the VCO's frequency at VCTRL = VDD, with P stepped through all sixteen moduli in that run, and the first cell alone searched for its own top frequency.
-     - The margin bench's measured cost in the bench cost table of the Bench costs document, when the margin bench is built with pll_div. Not built yet.
+     - The margin bench, built with pll_div, and its cost in the Bench costs document, section Divider benches. In the CI run of commit 134f9d4 its nine corners took 5,228 core seconds (87 core minutes, 479 to 652 s each) at a 50 ps step, against the 15 core minutes aimed at. The step is now 100 ps. The netlist's cost, most of it the supplies' resistor mesh, is the lever that remains (the Divider document, section Budgets). Not met.
    * - X1
      - The floor current at low VCTRL is 12.9 uA less twice 5.5 uA, so mismatch in the mirrors that make it is multiplied about six times. With the mirrors 1 um long, at sf_hot, 1.32 V and VCTRL = 0.2 V, f(0.2 V) spread with a standard deviation of 102 MHz over 40 mismatch samples, and 11 of 40 exceeded 600 MHz (9 of 40 exceeded 640 MHz, so N = 16 had no lock point). At ss_cold the floor current fell to 0.19 uA in one sample.
      - Breaks vco_low and lock at N = 16 in a share of parts
@@ -197,3 +197,8 @@ This table holds every fault that a review of the tile's design found, with the 
      - Minor: both points meet cp_mismatch, but the row's worst figure depends on which one the solver finds
      - Not settled. A transient that ramps VCTRL slowly through 0.3 V at ss_cold on the extracted pump would show whether the circuit holds two states.
      - Row cp_mismatch, met with the lower of the two points (the Charge pump document, section Results).
+   * - D1
+     - The divide-by-2/3 benches tie MI high, so they never exercise the loop through which each cell samples the next cell's MO. In the chain one period of a cell's clock must hold its own clock-to-CKO delay, the next cell's clock-to-MO delay and its setup. After extraction at ss_cold with the divider clocked at 0.8 GHz, div23_m took 1.19 ns to CKO and div23_s 0.97 ns from there to MO, which reached div23_m 0.22 ns before its edge, and pll_div divided by 16 at N = 17, though each cell alone divides faster.
+     - Blocks div_moduli and div_margin
+     - Not fixed. The jam cell's MO is to come from its master, half a period earlier, and the static cell's clock-to-CKO delay is to shrink (the Divider document, section Results).
+     - Rows div_moduli and div_margin, whose benches drive the whole chain, open.

@@ -204,10 +204,21 @@ Two-row logic cell
 Divide-by-2/3 cell
 ------------------
 
-``bhilo.div23`` builds the divider's cell in two latch styles with the logic cell generator, and ``make`` draws its three signed-off sizes to ``build/gds/NAME.gds`` with their netlists in ``build/div23/NAME.spice``:
+``bhilo.div23`` builds the divider's cell in three latch styles (tspc, static and jam) with the logic cell generator, and ``make`` draws its three signed-off sizes to ``build/gds/NAME.gds`` with their netlists in ``build/div23/NAME.spice``:
 
 .. code-block:: text
 
     .venv/bin/python -m bhilo.div23 div23_m build/gds/div23_m.gds build/div23/div23_m.spice
 
 Its ports are CKI (clock in), CKO (divided clock out), MI (modulus in), MO (modulus out), P, VDD and VSS. The Divider document describes the circuit and its figures.
+
+Divider
+-------
+
+``bhilo.divider`` draws the four-cell divider pll_div (``make divider``) to ``build/gds/pll_div.gds`` with its netlist in ``build/div/pll_div.spice``:
+
+.. code-block:: text
+
+    .venv/bin/python -m bhilo.divider build/gds/pll_div.gds build/div/pll_div.spice
+
+It renames each cell's devices and inner nets by its place (``C0`` to ``C3``), places each group on its own with ``bhilo.logic.arrange`` at its own widest fingers, sets the groups side by side with a diffusion break between them, and draws the whole strip with one call of ``bhilo.logic.draw_cell``, so that the rails, taps and channel tracks are the block's own and the nets between neighbouring cells run on short tracks.

@@ -92,6 +92,16 @@ The div23 and div23_low benches run the three extracted divide-by-2/3 cells side
 
 Each record (``div23_s``, ``div23_m`` and ``div23_l``, or ``low_s``, ``low_m`` and ``low_l``) holds ``time clk out vdd``. The post script (``python -m bhilo.divmeasure div23`` or ``div23_low``) reads the modulus from ``SIGNOFF_MODULUS``, times the rising edges of the clock and of the output as the VCO measure does, skips the first output period and counts the input edges in each later one. ``ratio_error`` is the largest difference of a count from the modulus, an integer. A record gives no value where fewer than three output periods follow the first or more than twice the modulus of input edges follow the last output edge, and then the script prints the other sizes' values and exits with an error, so the run fails as a whole. A missing, foreign or garbled record, or a modulus outside the bench's range, fails the same way. ``tests/test_divmeasure.py`` holds a record whose edges stand at listed times, checked against the counts that those times give, and records that divide by N + 1, drop an input pulse, stop dividing or stay low.
 
+The div, div_low, margin, margin_first and div_idd benches run the extracted pll_div, and every deck writes its records with 15 digits (``set numdgt=15``), because ngspice takes steps of a few zeptoseconds at some edges and its default digits print them as equal times, which the measure refuses.
+
+* **div** clocks pll_div at 1.1 GHz through a copy of the VCO's CLK buffer with P0 to P3 at the bits of N - 16, for 5 N + 10 input cycles at a 20 ps step, and writes the record ``div``.
+* **div_low** clocks pll_div straight from the extracted VCO at VCTRL = 0 V, started by a 50 ps kick, for 20 ns and 5 N + 8 cycles at 400 MHz, below the VCO's lowest frequency of 410 MHz, at a 100 ps step, and writes ``div_low``.
+* **margin** first runs the extracted VCO at VCTRL = VDD for 45 ns and reads its frequency from 20 periods after 20 ns. It then cuts the VCO's supply and clocks pll_div through the CLK buffer copy at 1.21 times that frequency for 1,250 cycles at a 100 ps step, while PWL sources that the control block writes from the clock period step P through N = 16 to 31, each modulus for 3 N + 6 cycles after 20 cycles of start. It writes ``vco`` (``time clk vdd``) and ``chain`` (``time clk out vdd p0 p1 p2 p3``). The post script (``python -m bhilo.divmeasure margin``) reads the modulus of each window from the P bits, requires every modulus from 16 to 31 in turn, each with at least two whole output periods after its first output edge and its last two periods of exactly N cycles, and FB toggling to the end. It prints ``f_vco_mhz`` and ``div_over_vco``, the chain's input frequency over the VCO's, rounded down at six decimals so that a factor under 1.2 never prints as 1.2.
+* **margin_first** runs the VCO in the same way, then clocks div23_l alone through the CLK buffer copy at 1.0 to 1.6 times the VCO's frequency in steps of 0.1, 40 cycles each at a 10 ps step, by 2 for 16 cycles and then by 3. ``first_over_vco`` is the highest factor up to which every factor divided the last three periods of both moduli exactly.
+* **div_idd** clocks pll_div at 800 MHz at N = 20 and tt for 160 ns, with the block's supply through its own 0 V source, and prints ``idd_800_ua``, the average over whole output periods after the first, rounded up at three decimals. A current at or below zero, or a division other than by 20, gives no value.
+
+``tests/test_divmargin.py`` holds the margin, margin_first and div_idd records made from listed edges, with a hand count of the windows of N = 16 and 17, factors just under and over 1.2, a missing, misdivided or stopped modulus, first-cell misses in both orders, a VCO that does not swing, missing, foreign and garbled records, a current checked against a hand calculation, currents just over and under 400 uA and currents at or below zero. It also checks that the margin deck flips each P bit at the window starts that the measure's tests use. ``tests/test_divider.py`` checks the block's netlist: each P bit reaches only its own cell, each cell clocks the next and takes its MI from the next cell's MO, CLK reaches only the input buffer, and the last cell's MI is tied high.
+
 Lock bench
 ----------
 

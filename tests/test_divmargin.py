@@ -185,11 +185,11 @@ def test_divider_that_stops(tmp_path, monkeypatch, capsys, stop_after, valid):
 
 
 @pytest.mark.parametrize("misses, reached", [
+    (("1.5",), 1.4),
+    (("1.3", "1.5"), 1.2),
+    (("1.5", "1.3"), 1.2),
     (("1.6",), 1.5),
-    (("1.3", "1.6"), 1.2),
-    (("1.6", "1.3"), 1.2),
-    (("2.0",), 1.9),
-    (("1.1", "1.2", "1.3", "1.4", "1.5", "1.6", "1.7", "1.8", "1.9", "2.0"), 1.0),
+    (("1.1", "1.2", "1.3", "1.4", "1.5", "1.6"), 1.0),
 ])
 def test_first_cell_search(tmp_path, monkeypatch, capsys, misses, reached):
     print(f"the first cell misses at {' '.join(misses)}, so its figure is the factor below the lowest miss")
@@ -200,11 +200,11 @@ def test_first_cell_search(tmp_path, monkeypatch, capsys, misses, reached):
 
 
 def test_first_cell_at_every_factor(tmp_path, monkeypatch, capsys):
-    print("a first cell that divides at every factor prints the highest, 2.0")
+    print("a first cell that divides at every factor prints the highest, 1.6")
     first_folder(tmp_path)
     code, figures, comments, _ = run(tmp_path, monkeypatch, capsys, "margin_first")
     assert code == 0
-    assert float(figures["first_over_vco"]) == pytest.approx(2.0, abs=1e-5)
+    assert float(figures["first_over_vco"]) == pytest.approx(1.6, abs=1e-5)
     assert len([line for line in comments if "divides" in line]) == len(divmeasure.FIRST_FACTORS)
 
 
@@ -230,9 +230,9 @@ def test_vco_that_does_not_swing(tmp_path, monkeypatch, capsys, kind):
 
 
 @pytest.mark.parametrize("kind, change, message", [
-    ("margin_first", "remove first_1.7", "no record first_1.7"),
+    ("margin_first", "remove first_1.6", "no record first_1.6"),
     ("margin_first", "remove vco", "no record vco"),
-    ("margin_first", "add first_2.1", "record first_2.1 is not one of the margin_first bench"),
+    ("margin_first", "add first_1.7", "record first_1.7 is not one of the margin_first bench"),
     ("margin_first", "add chain", "record chain is not one of the margin_first bench"),
     ("margin_first", "garble first_1.3", "header is not"),
     ("margin", "remove chain", "no record chain"),
