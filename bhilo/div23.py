@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from . import draw, logic
 from .logic import NFET, PFET, Device
@@ -220,15 +219,7 @@ def main(argv=None):
     except logic.LogicError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
-    drawn.layout.write(args.gds)
-    Path(args.netlist).write_text(text)
-    bbox = drawn.cell.dbbox()
-    count = sum(1 for row in drawn.rows.values() for item in row if item.kind == "g")
-    print(f"[{args.name}] {latch} latches at drive {drive:g}: {count} device fingers, {len(drawn.tracks)} tracks, "
-          f"{bbox.width():.2f} x {bbox.height():.2f} um = {bbox.width() * bbox.height():.1f} um2, "
-          f"wrote {args.gds} and {args.netlist}")
+    print(f"[{args.name}] {latch} latches at drive {drive:g}: {logic.write(drawn, text, args.gds, args.netlist)}")
     return 0
 
 

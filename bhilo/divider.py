@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from . import div23, draw, logic
 from .logic import Device
@@ -106,15 +105,7 @@ def main(argv=None):
     except logic.LogicError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.netlist).parent.mkdir(parents=True, exist_ok=True)
-    drawn.layout.write(args.gds)
-    Path(args.netlist).write_text(text)
-    bbox = drawn.cell.dbbox()
-    count = sum(1 for row in drawn.rows.values() for item in row if item.kind == "g")
-    print(f"[pll_div] {' '.join(CHAIN)}: {count} device fingers, "
-          f"{bbox.width():.2f} x {bbox.height():.2f} um = {bbox.width() * bbox.height():.1f} um2, "
-          f"wrote {args.gds} and {args.netlist}")
+    print(f"[pll_div] {' '.join(CHAIN)}: {logic.write(drawn, text, args.gds, args.netlist)}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Two-row CMOS logic cell"""
 
 import random
+from pathlib import Path
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -511,6 +512,19 @@ def draw_cell(layout, name, devices, ports, widest=None, rows=None):
             rect(top, "met1", shape)
     draw.close_implants(top)
     return result
+
+
+def write(drawn, text, gds, netlist):
+    """Write a drawn cell's GDS and netlist; return a line of its fingers, tracks and box."""
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    Path(netlist).parent.mkdir(parents=True, exist_ok=True)
+    drawn.layout.write(str(gds))
+    Path(netlist).write_text(text)
+    bbox = drawn.cell.dbbox()
+    count = sum(1 for row in drawn.rows.values() for item in row if item.kind == "g")
+    return (f"{count} device fingers, {len(drawn.tracks)} tracks, "
+            f"{bbox.width():.2f} x {bbox.height():.2f} um = {bbox.width() * bbox.height():.1f} um2, "
+            f"wrote {gds} and {netlist}")
 
 
 def bridge(cell, layer_name, spots, pad, space):
