@@ -149,7 +149,7 @@ Every figure in this section is after RC extraction. The div23 and div23_low ben
      - Not met. pll_div gives no output period at any modulus (``signoff sim signoff/pll.toml div`` at commit 134f9d4). On the schematic it divides at N = 16, 17, 22, 25 and 31 at ss_cold. Open.
    * - div_margin
      - at least 1.2
-     - Not met at ss_cold, where the extracted VCO runs at 1016.28 MHz and pll_div clocked at 1.2114 times that gives no output period (``signoff sim signoff/pll.toml margin --corner ss_cold``). Open.
+     - Not met. pll_div clocked at 1.21 to 1.24 times the extracted VCO's f(VDD) misdivides every modulus at tt and the slow corners, the odd moduli at ff_hot, and every modulus with P0 or P1 high at ff_cold and fs_cold (CI run of commit 134f9d4, at a 50 ps step). Open.
 
 The same study clocks each extracted cell alone at ss_cold through the CLK buffer copy at 0.5, 0.7, 0.9 and 1.1 GHz: div23_l divides by 2 and 3 up to 0.9 GHz and by 2 at 1.1 GHz, div23_m divides at 0.5 GHz and misses at 0.7 GHz, and div23_s misses at 0.5 GHz, above the 0.33 GHz that the jam cell reaches. The first cell alone reaches, at 1.2 times the VCO's top, both moduli at tt, ff_cold, ff_hot, sf_hot and fs_cold, only division by 2 at ss_hot and fs_hot, and neither at ss_cold and sf_cold, where it divides up to 1100 MHz by 2 and 950 MHz by 3 in 50 MHz steps (first-cell study). The margin_first bench prints its highest factor over the VCO (``first_over_vco``) as the stretch row div_first_margin; at ss_cold it misses by 3 already at 1.0 times the VCO.
 
