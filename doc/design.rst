@@ -23,7 +23,7 @@ The tile
      - Two resettable flip-flops with a delayed AND reset, so both outputs pulse for about 200 ps in lock and the PFD has no dead zone. The lock detector asserts LOCK after 32 consecutive reference cycles whose UP and DN pulses are all shorter than a 2 ns window. One longer pulse clears the count.
    * - Charge pump
      - pll_cp
-     - PMOS and NMOS current sources of 20 uA, each switched at its source, the pfet switches as two in series. A replica branch carries the same sources with their switches held on. The UP sources take their gate from a trim diode, whose current is a fixed 20 uA plus the difference current of a folded-cascode nfet pair that compares the replica's output with VCTRL, so the loop settles where the replica's UP current equals its DN current with the replica at VCTRL. A third nfet of the pair, on VCTRL's side, takes a reference of 0.33 to 0.50 V over the corners, so the pair sees the larger of the two and below it the trim keeps its value there. Where the pair runs out of headroom at the slow corners, its output current falls to zero and the trim diode's fixed current alone holds UP near 20 uA. Grounded nfet and pfet capacitors on the replica's output make it the loop's dominant pole. The matched sources are drawn as common-centroid mirrors. While LOCK is low, a second unit of the same current, biased from the plain pfet mirror rather than from the trim, drives the C2 node below R2, so acquisition charges the filter at twice the pump current with no step across R2. The net off-state current of the switches into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, because the loop cancels it with a DN pulse that counts against the lock detector's window. Short pulses are the pump's weak point. A 200 ps UP pulse delivers no charge at the slow corners, because the wide sources' nodes charge through the series switches, and equal UP and DN pulses leave a net charge in every cycle (design review findings Y2 and Y3), so the PFD's 200 ps overlap does not remove the dead zone with this pump. The Charge pump document describes the block as built.
+     - PMOS and NMOS current sources of 20 uA, each switched at its source, the pfet switches as two in series. A replica branch carries the same sources with their switches held on. The UP sources take their gate from a trim diode, whose current is a fixed 20 uA plus the difference current of a folded-cascode nfet pair that compares the replica's output with VCTRL, so the loop settles where the replica's UP current equals its DN current with the replica at VCTRL. A third nfet of the pair, on VCTRL's side, takes a reference of 0.33 to 0.50 V over the corners, so the pair sees the larger of the two and below it the trim keeps its value there. Where the pair runs out of headroom at the slow corners, its output current falls to zero and the trim diode's fixed current alone holds UP near 20 uA. Grounded nfet and pfet capacitors on the replica's output make it the loop's dominant pole. The matched sources are drawn as common-centroid mirrors. While LOCK is low, a second unit of the same current, biased from the plain pfet mirror rather than from the trim, drives the C2 node below R2, so acquisition charges the filter at twice the pump current with no step across R2. The net off-state current of the switches into VCTRL and into the C2 node must stay at or below 0.4 uA at every corner, because the loop cancels it with a DN pulse that counts against the lock detector's window. Short pulses are the pump's weak point. A 200 ps UP pulse delivers no charge at the slow corners, because the wide sources' nodes charge through the series switches, and equal UP and DN pulses leave a net charge in every cycle (design review findings Y2 and Y3). The PFD's 200 ps overlap does not remove the dead zone with this pump, so a loop closed on this pump with that overlap limit-cycles instead of locking. The Charge pump document describes the block as built.
    * - Loop filter
      - pll_filter
      - R2 (xhigh_po poly) in series with C2 (the nfet_01v8_lvt stripe array), and C1 (cap_mim_m3_1) from VCTRL to VSS, stacked over C2. The C2 node is a port of the block, for the acquisition unit.
@@ -64,7 +64,7 @@ Ports
      - Modulus, N = 16 + P
    * - CLK
      - output
-     - VCO clock, buffered
+     - VCO clock. The VCO's buffer is sized for the divider's input stage alone, so a load outside the tile needs a buffer of its own.
    * - FB
      - output
      - Divider output, for test

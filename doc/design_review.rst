@@ -40,7 +40,7 @@ This table holds every fault that a review of the tile's design found, with the 
    * - R6
      - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
      - Blocks lock from the top rail
-     - The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider is designed for 1.2 times the VCO's frequency at VCTRL = VDD at every corner.
+     - Not fixed. The divider as built misdivides at the VCO's f(VDD) at ss_cold and sf_cold, so lock from the top rail fails there. The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider must divide at 1.2 times the VCO's frequency at VCTRL = VDD at every corner (row div_margin).
      - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, whose margin bench runs the extracted VCO and pll_div in one deck and steps P through every modulus at 1.21 times the VCO's f(VDD), open: pll_div gives no value at ss_cold (the Divider document, section Results). Stretch row div_first_margin, the first cell alone over the VCO. Row div23_speed of each cell size at 1.1 GHz, open. lock_time_fast, step 6.
    * - R7
      - A lock bench that stops on LOCK or at 10 us can report lock after 8 in-band cycles at 9.8 us, and can stop while 2 ns of phase error still moves the frequency by 1 to 2 %.
@@ -159,7 +159,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - The pump's bounding box, printed by ``signoff run signoff/pll.toml`` as pll_cp.area_um2, now. Row area, step 6 of the Tile design document, section Order of work.
    * - Y2
      - A 200 ps UP pulse at 40 MHz delivers no charge into VCTRL at ss_cold and ss_hot, 1.08 V, against the 4 fC that 20 uA gives, and past this dead zone the charge grows at 74 to 183 fC per ns against 20. The source nodes of the wide sources charge through the series switches, and each pulse's charge on them empties into VCTRL after the switch opens.
-     - Blocks loop_bw and loop_pm near lock, and threatens lock_error at the slow corners. The Tile design document's PFD row, which counts on no dead zone, does not hold with this pump.
+     - Blocks every lock row. A loop closed on this pump with the planned 200 ps overlap limit-cycles instead of locking, at tt and ff_cold as well as at the slow corners. The Tile design document's PFD row, which counts on no dead zone, does not hold with this pump.
      - Not fixed. The switch buffers now swing the switches' gates fully, which the review found short at ss_cold (UPB fell only to 0.727 V), and the dead zone stays. Steering the sources' current between VCTRL and a node held at VCTRL by a buffer, so that the sources never turn off, or much smaller sources, is the fix, and it changes the plan's source-switched pump.
      - ``.venv/bin/python runs/cp_study/study.py pulse`` at commit 7d8920e (report ``runs/cp_study/pulse.txt``): with the full-swing buffers a 200 ps UP pulse still gives under 1 fC at 13 of the 18 corner and supply cases on the schematic, and DN alone gives +0.7 to -38 fC in the twelfth cycle. Loop bench and lock rows, steps 6 and 7 of the Tile design document, section Order of work.
    * - Y3
