@@ -34,7 +34,9 @@ XL2 LD FB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p $&stop
+* Cap the step at 50 ps. At ss_hot, N = 16 and 31, FB's edges moved by under 8 ps
+* against a 20 ps cap, at half the cost.
+tran 50p $&stop
 let vdd = v(vdd)
 let clk = v(clk)
 let out = v(fb)

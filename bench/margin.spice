@@ -1,23 +1,12 @@
 * Divider margin testbench
-* The VCO runs with VCTRL at VDD and its frequency is read from CLK. The divider is
-* then clocked through a copy of the VCO's CLK buffer at 1.21 times that frequency,
-* while P steps through every modulus from 16 to 31 and the VCO's supply is cut.
+* The second deck of the margin bench, after bench/vco_top.spice: the divider is
+* clocked through a copy of the VCO's CLK buffer at 1.21 times the VCO's frequency at
+* VCTRL = VDD, which the bench's runner passes as fvco, while P steps through every
+* modulus from 16 to 31.
 
 Vdd VDD 0 {vdd}
-
-* VCO, loaded as in the vco bench, on a supply of its own that is cut after it
-Vvco VVCO 0 {vdd}
-Ibias VVCO IBIAS 20u
-XVCO VVCO 0 IBIAS VVCO CLKV pll_vco
-Ikick 0 xvco.ra1 pulse(0 10u 1n 10p 10p 50p 1)
-XLN1 LD1 CLKV 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
-XLP1 LD1 CLKV VVCO VVCO sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
-XLN2 LD2 CLKV 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
-XLP2 LD2 CLKV VVCO VVCO sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
-XLN3 LE1 LD1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
-XLP3 LE1 LD1 VVCO VVCO sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
-XLN4 LE2 LD2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1
-XLP4 LE2 LD2 VVCO VVCO sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1
+.csparam fvco = {fvco}
+.csparam high = {vdd}
 
 * Modulus schedule: N = 16 + k from input cycle 20 + 52.5 k + 1.5 k^2 on, so that each
 * modulus holds 3 N + 6 cycles after 20 of start: from cycle 0, 74, 131, 191, 254, 320,
@@ -44,27 +33,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 
-* VCO frequency from 20 periods after 20 ns, as the measure reads it
-tran 20p 45n
-let half = v(vdd)[0] / 2
-meas tran tvco trig v(clkv) val=$&half td=20n rise=1 targ v(clkv) val=$&half td=20n rise=21
-let clk = v(clkv)
-let vdd = v(vdd)
-wrdata vco clk vdd
-let fvco = 20 / tvco
-let high = vdd[0]
-set fvco = "$&fvco"
-set high = "$&high"
-destroy all
-
-* whole divider at 1.21 times the VCO, every modulus in turn
-alter vvco dc = 0
-alter ibias dc = 0
-let fin = 1.21 * $fvco
+* clock the whole divider at 1.21 times the VCO, every modulus in turn
+let fin = 1.21 * fvco
 let period = 1 / fin
 let pulse = period / 2 - 50p
 let stop = 1250 * period
-alter @vsrc[pulse] = [ 0 $high 0 50p 50p $&pulse $&period ]
+alter @vsrc[pulse] = [ 0 $&high 0 50p 50p $&pulse $&period ]
 
 * P0 flips at every window start, P1 at every second, P2 at every fourth, P3 once
 set points = ( 0 0 )
@@ -72,9 +46,9 @@ let level = 0
 foreach start 74 131 191 254 320 389 461 536 614 695 779 866 956 1049 1145
   let before = ($start - 0.25) * period
   let after = ($start + 0.25) * period
-  let was = level * $high
+  let was = level * high
   let level = 1 - level
-  let now = level * $high
+  let now = level * high
   set points = ( $points $&before $&was $&after $&now )
 end
 alter @vp0[pwl] = [ $points ]
@@ -83,9 +57,9 @@ let level = 0
 foreach start 131 254 389 536 695 866 1049
   let before = ($start - 0.25) * period
   let after = ($start + 0.25) * period
-  let was = level * $high
+  let was = level * high
   let level = 1 - level
-  let now = level * $high
+  let now = level * high
   set points = ( $points $&before $&was $&after $&now )
 end
 alter @vp1[pwl] = [ $points ]
@@ -94,9 +68,9 @@ let level = 0
 foreach start 254 536 866
   let before = ($start - 0.25) * period
   let after = ($start + 0.25) * period
-  let was = level * $high
+  let was = level * high
   let level = 1 - level
-  let now = level * $high
+  let now = level * high
   set points = ( $points $&before $&was $&after $&now )
 end
 alter @vp2[pwl] = [ $points ]
@@ -105,9 +79,9 @@ let level = 0
 foreach start 536
   let before = ($start - 0.25) * period
   let after = ($start + 0.25) * period
-  let was = level * $high
+  let was = level * high
   let level = 1 - level
-  let now = level * $high
+  let now = level * high
   set points = ( $points $&before $&was $&after $&now )
 end
 alter @vp3[pwl] = [ $points ]

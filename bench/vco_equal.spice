@@ -24,9 +24,12 @@ set wr_singlescale
 set wr_vecnames
 
 * one release at each end of the tuning range
+* The step is capped at 50 ps, not the vco bench's 20 ps. At ss_cold and ff_hot the swing
+* and antiphase figures moved by under 0.7 points against a 20 ps cap, and the frequency,
+* which no row of this bench reads, by up to 1.1 %.
 foreach vc 0.2 1.0
   alter vctrl dc = $vc
-  tran 20p 150n
+  tran 50p 150n
   wrdata start_equal_$vc v(clk) v(vctrl) v(vdd) v(xdut.ra3) v(xdut.rb3)
   destroy all
 end

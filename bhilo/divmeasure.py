@@ -31,7 +31,9 @@ MODULI = {"div23": range(2, 4), "div23_low": range(2, 4), "div": range(16, 32), 
 VCO_HEADER = ["time", "clk", "vdd"]
 CHAIN_HEADER = HEADER + ["p0", "p1", "p2", "p3"]
 FIRST_HEADER = HEADER + ["p"]
-FIRST_FACTORS = ["1.0", "1.1", "1.2", "1.3", "1.4", "1.5", "1.6"]
+# 1.21 in place of 1.2, so that the step at the div_first_margin row's bar lies clear of the
+# 0.05 % by which two frequency readings of one clock differ
+FIRST_FACTORS = ["1.0", "1.1", "1.21", "1.3", "1.4", "1.5", "1.6"]
 CHAIN_BASE = 16
 FIRST_PERIODS = 3
 

@@ -41,7 +41,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - The VCO's top at ss is 1000 to 1100 MHz while the divider rows check only 1.1 GHz, so a divider built to its row cannot keep a 1.2 margin, and a divider that drops edges pins the loop at the top rail.
      - Blocks lock from the top rail
      - Not fixed. The divider as built misdivides at the VCO's f(VDD) at ss_cold and sf_cold, so lock from the top rail fails there. The VCO's current limit puts its knee above 1.1 GHz at ss, and the divider must divide at 1.2 times the VCO's frequency at VCTRL = VDD at every corner (row div_margin).
-     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, whose margin bench runs the extracted VCO and pll_div in one deck and steps P through every modulus at 1.21 times the VCO's f(VDD), open: pll_div gives no value at ss_cold (the Divider document, section Results). Stretch row div_first_margin, the first cell alone over the VCO. Row div23_speed of each cell size at 1.1 GHz, open. lock_time_fast, step 6.
+     - f_max_mhz printed at every corner and stretch row vco_knee, now. Row div_margin at nine corners, whose margin bench runs the extracted VCO and then pll_div, each in a deck of its own, and steps P through every modulus at 1.21 times the VCO's f(VDD), open: pll_div gives no value at ss_cold (the Divider document, section Results). Stretch row div_first_margin, the first cell alone over the VCO. Row div23_speed of each cell size at 1.1 GHz, open. lock_time_fast, step 6.
    * - R7
      - A lock bench that stops on LOCK or at 10 us can report lock after 8 in-band cycles at 9.8 us, and can stop while 2 ns of phase error still moves the frequency by 1 to 2 %.
      - Minor
@@ -121,7 +121,7 @@ This table holds every fault that a review of the tile's design found, with the 
      - A search for div_margin that bisects over every modulus runs about 10 us of simulated time a trial at nine corners, about 61 us for six steps. At the extracted divider's expected cost that is 50 to 150 core minutes, more than the budget line for all the small benches.
      - Blocks the CI budget
      - One transient per corner at 1.2 times the VCO's frequency at VCTRL = VDD, with P stepped through all sixteen moduli in that run, and the first cell alone searched for its own top frequency.
-     - The margin bench, built with pll_div, and its cost in the Bench costs document, section Divider benches. In the CI run of commit 134f9d4 its nine corners took 5,228 core seconds (87 core minutes, 479 to 652 s each) at a 50 ps step, against the 15 core minutes aimed at. The step is now 100 ps. The netlist's cost, most of it the supplies' resistor mesh, is the lever that remains (the Divider document, section Budgets). Not met.
+     - The margin bench, built with pll_div, and its cost in the Bench costs document, section Divider benches. In the CI run of commit 134f9d4 its nine corners took 5,228 core seconds (87 core minutes, 479 to 652 s each) at a 50 ps step, against the 15 core minutes aimed at. The step is now 100 ps, and the VCO runs in a deck of its own, so the chain's transient solves only the divider. The netlist's cost, most of it the supplies' resistor mesh, is the lever that remains (the Divider document, section Budgets). Not met.
    * - X1
      - The floor current at low VCTRL is 12.9 uA less twice 5.5 uA, so mismatch in the mirrors that make it is multiplied about six times. With the mirrors 1 um long, at sf_hot, 1.32 V and VCTRL = 0.2 V, f(0.2 V) spread with a standard deviation of 102 MHz over 40 mismatch samples, and 11 of 40 exceeded 600 MHz (9 of 40 exceeded 640 MHz, so N = 16 had no lock point). At ss_cold the floor current fell to 0.19 uA in one sample.
      - Breaks vco_low and lock at N = 16 in a share of parts

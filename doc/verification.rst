@@ -29,11 +29,11 @@ All three VCO benches feed IBIAS with 20 uA from VDD and load CLK with a stand-i
      - ``clk_0`` to ``clk_1.0``, ``clk_top``, each with CLK, VCTRL, VDD and the current of ``Vidd``
      - ``f_low_mhz`` (0.2 V), ``f_win_low_mhz`` (0.45 V), ``f_win_high_mhz`` (0.85 V), ``f_high_mhz`` (1.0 V), ``f_max_mhz`` (VDD), ``swing_min_pct``, ``stalled_points``, ``vlock_n16_v`` and ``kvco_n16_ghz_per_v`` at 640 MHz, ``vlock_n24_v`` and ``kvco_n24_ghz_per_v`` at 960 MHz, ``idd_800_ua`` (supply current at 800 MHz)
    * - vco_ramp
-     - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 200 ns, VCTRL at 0.2 and 1.0 V.
+     - Every node at 0 V, VDD ramped to the corner's supply in 100 ns, no kick, 200 ns with a 50 ps maximum step, VCTRL at 0.2 and 1.0 V.
      - ``start_ramp_0.2``, ``start_ramp_1.0``
      - ``start_swing_pct`` and ``start_diff_pct`` for each record
    * - vco_equal
-     - VDD on, both outputs of each ring stage held equal for the operating point (alternately high and low from stage to stage) and then released, no kick, 150 ns, VCTRL at 0.2 and 1.0 V.
+     - VDD on, both outputs of each ring stage held equal for the operating point (alternately high and low from stage to stage) and then released, no kick, 150 ns with a 50 ps maximum step, VCTRL at 0.2 and 1.0 V.
      - ``start_equal_0.2``, ``start_equal_1.0``
      - ``start_swing_pct`` and ``start_diff_pct`` for each record
 
@@ -41,7 +41,7 @@ The post script reads each record by the name that its bench gives it, and fails
 
 Frequency is read from CLK only, over the second half of each run. A rising edge is timed at its VDD/2 crossing and counted only if CLK was below 20 % of VDD before it and reaches 80 % after it, so ripple near mid-supply is not counted twice. No frequency is printed unless CLK swings at least 80 % of VDD in that half and shows at least three counted edges. This matters because a stalled ring leaves millivolts of differential noise whose zero crossings would read as many GHz.
 
-The start measure is told the kind of its bench (``start ramp`` or ``start equal``) and reads exactly the two records of that kind, one at each VCTRL point, so that no case is left unjudged. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %. Where ``ra3`` swings less than 10 % of VDD, ``start_diff_pct`` is printed as 0, which fails the mode row, and a comment line gives the reason.
+The start measure is told the kind of its bench (``start ramp`` or ``start equal``) and reads exactly the two records of that kind, one at each VCTRL point, so that no case is left unjudged. The start-up swing is CLK's peak-to-peak value over the last third of the run, as a share of the supply. ``start_diff_pct`` is the peak-to-peak value of ``ra3 - rb3`` over the same window, as a share of the peak-to-peak value of ``ra3`` alone. It is near 200 % when the two halves run in antiphase and near 0 when they run together, a mode in which CLK can still swing fully at a fraction of the frequency, so the rows vco_start_ramp_mode and vco_start_equal_mode ask for at least 100 %. The start benches cap the step at 50 ps, where the vco bench needs 20 ps for its frequencies. At ss_cold and ff_hot, runs of both start benches at a 20 ps cap (the CI run of commit 5204718) and at 50 ps gave swing and antiphase figures within 0.7 points of each other. Where ``ra3`` swings less than 10 % of VDD, ``start_diff_pct`` is printed as 0, which fails the mode row, and a comment line gives the reason.
 
 Kvco at a lock point is the slope of the segment between two neighbouring tuning points that brackets 640 or 960 MHz, and the lock point is found on that segment. Neighbours are paired along the whole tuning curve in order of VCTRL. A segment with an end that has no value is not used, so a stalled point is never bridged by its two neighbours. Where no segment brackets the target, neither the lock point nor Kvco is printed.
 
@@ -94,13 +94,13 @@ Each record (``div23_s``, ``div23_m`` and ``div23_l``, or ``low_s``, ``low_m`` a
 
 The div, div_low, margin, margin_first and div_idd benches run the extracted pll_div, and every deck writes its records with 15 digits (``set numdgt=15``), because ngspice takes steps of a few zeptoseconds at some edges and its default digits print them as equal times, which the measure refuses.
 
-* **div** clocks pll_div at 1.1 GHz through a copy of the VCO's CLK buffer with P0 to P3 at the bits of N - 16, for 5 N + 10 input cycles at a 20 ps step, and writes the record ``div``.
+* **div** clocks pll_div at 1.1 GHz through a copy of the VCO's CLK buffer with P0 to P3 at the bits of N - 16, for 5 N + 10 input cycles at a 50 ps step, and writes the record ``div``. At ss_hot and N = 16 and 31, FB's edges lay within 8 ps of those of a run at a 20 ps step, which took twice as long.
 * **div_low** clocks pll_div straight from the extracted VCO at VCTRL = 0 V, started by a 50 ps kick, for 20 ns and 5 N + 8 cycles at 400 MHz, below the VCO's lowest frequency of 410 MHz, at a 100 ps step, and writes ``div_low``.
-* **margin** first runs the extracted VCO at VCTRL = VDD for 45 ns and reads its frequency from 20 periods after 20 ns. It then cuts the VCO's supply and clocks pll_div through the CLK buffer copy at 1.21 times that frequency for 1,250 cycles at a 100 ps step, while PWL sources that the control block writes from the clock period step P through N = 16 to 31, each modulus for 3 N + 6 cycles after 20 cycles of start. It writes ``vco`` (``time clk vdd``) and ``chain`` (``time clk out vdd p0 p1 p2 p3``). The post script (``python -m bhilo.divmeasure margin``) reads the modulus of each window from the P bits, requires every modulus from 16 to 31 in turn, each with at least two whole output periods after its first output edge and its last two periods of exactly N cycles, and FB toggling to the end. It prints ``f_vco_mhz`` and ``div_over_vco``, the chain's input frequency over the VCO's, rounded down at six decimals so that a factor under 1.2 never prints as 1.2.
-* **margin_first** runs the VCO in the same way, then clocks div23_l alone through the CLK buffer copy at 1.0 to 1.6 times the VCO's frequency in steps of 0.1, 40 cycles each at a 10 ps step, by 2 for 16 cycles and then by 3. ``first_over_vco`` is the highest factor up to which every factor divided the last three periods of both moduli exactly.
+* **margin** runs two decks in the run's folder through ``python -m bhilo.vcofirst margin``. The first, ``bench/vco_top.spice``, runs the extracted VCO at VCTRL = VDD with the vco bench's load for 45 ns at a 20 ps step and writes ``vco``, whose second half gives the VCO's frequency as the measure reads it. The second, ``bench/margin.spice``, holds no VCO, so its long transient solves only the divider. It clocks pll_div through the CLK buffer copy at 1.21 times that frequency (the parameter ``fvco``) for 1,250 cycles at a 100 ps step, while PWL sources that the control block writes from the clock period step P through N = 16 to 31, each modulus for 3 N + 6 cycles after 20 cycles of start. It writes ``vco`` (``time clk vdd``) and ``chain`` (``time clk out vdd p0 p1 p2 p3``). The post script (``python -m bhilo.divmeasure margin``) reads the modulus of each window from the P bits, requires every modulus from 16 to 31 in turn, each with at least two whole output periods after its first output edge and its last two periods of exactly N cycles, and FB toggling to the end. The runner fails the run on an ngspice log line of a failed command or analysis, because ngspice exits with 0 in batch mode, and then calls the measure (``bhilo.divmeasure``), which prints ``f_vco_mhz`` and ``div_over_vco``, the chain's input frequency over the VCO's, rounded down at six decimals so that a factor under 1.2 never prints as 1.2.
+* **margin_first** runs ``bench/vco_top.spice`` in the same way, then ``bench/margin_first.spice``, which clocks div23_l alone through the CLK buffer copy at 1.0, 1.1, 1.21, 1.3, 1.4, 1.5 and 1.6 times the VCO's frequency, 40 cycles each at a 10 ps step, by 2 for 16 cycles and then by 3. ``first_over_vco`` is the highest factor up to which every factor divided the last three periods of both moduli exactly. The third factor is 1.21 and not 1.2, because two readings of one clock's frequency differ by up to 0.05 %, and at tt a factor of 1.2 read as 1.2002 in the CI run of commit 5204718 and as 1.1996 with the VCO in a deck of its own (``signoff sim signoff/pll.toml margin_first --corner tt``).
 * **div_idd** clocks pll_div at 800 MHz at N = 20 and tt for 160 ns, with the block's supply through its own 0 V source, and prints ``idd_800_ua``, the average over whole output periods after the first, rounded up at three decimals. A current at or below zero, or a division other than by 20, gives no value.
 
-``tests/test_divmargin.py`` holds the margin, margin_first and div_idd records made from listed edges, with a hand count of the windows of N = 16 and 17, factors just under and over 1.2, a missing, misdivided or stopped modulus, first-cell misses in both orders, a VCO that does not swing, missing, foreign and garbled records, a current checked against a hand calculation, currents just over and under 400 uA and currents at or below zero. It also checks that the margin deck flips each P bit at the window starts that the measure's tests use. ``tests/test_divider.py`` checks the block's netlist: each P bit reaches only its own cell, each cell clocks the next and takes its MI from the next cell's MO, CLK reaches only the input buffer, and the last cell's MI is tied high.
+``tests/test_divmargin.py`` holds the margin, margin_first and div_idd records made from listed edges, with a hand count of the windows of N = 16 and 17, factors just under and over 1.2, a missing, misdivided or stopped modulus, first-cell misses in both orders, a VCO that does not swing, missing, foreign and garbled records, a current checked against a hand calculation, currents just over and under 400 uA and currents at or below zero. It also checks that the margin deck flips each P bit at the window starts that the measure's tests use. ``tests/test_vcofirst.py`` runs the two-deck runner with a stand-in ngspice that prints a given log: it checks both decks' contents, the frequency passed to the second, and that an error in the VCO's log, a missing or stalled VCO record and a missing ``SIGNOFF_NETLIST`` fail the run, and that the margin_first deck's factors are those that the measure reads. ``tests/test_divider.py`` checks the block's netlist: each P bit reaches only its own cell, each cell clocks the next and takes its MI from the next cell's MO, CLK reaches only the input buffer, and the last cell's MI is tied high.
 
 Lock bench
 ----------

@@ -186,10 +186,10 @@ def test_divider_that_stops(tmp_path, monkeypatch, capsys, stop_after, valid):
 
 @pytest.mark.parametrize("misses, reached", [
     (("1.5",), 1.4),
-    (("1.3", "1.5"), 1.2),
-    (("1.5", "1.3"), 1.2),
+    (("1.3", "1.5"), 1.21),
+    (("1.5", "1.3"), 1.21),
     (("1.6",), 1.5),
-    (("1.1", "1.2", "1.3", "1.4", "1.5", "1.6"), 1.0),
+    (("1.1", "1.21", "1.3", "1.4", "1.5", "1.6"), 1.0),
 ])
 def test_first_cell_search(tmp_path, monkeypatch, capsys, misses, reached):
     print(f"the first cell misses at {' '.join(misses)}, so its figure is the factor below the lowest miss")
