@@ -11,11 +11,11 @@ from .vcomeasure import MeasureError, clock_frequency, read_record
 
 VCO_DECK = "bench/vco_top.spice"
 
-# bench deck and measurement of each bench
+# second deck of each bench
 BENCHES = {"margin": "bench/margin.spice", "margin_first": "bench/margin_first.spice"}
 
 # log lines of a failed ngspice run, which still exits with 0 in batch mode
-FAILED = re.compile(r"^\s*error\b|no such command|aborted|timestep too small|could not find|singular matrix",
+FAILED = re.compile(r"^\s*error\b|no such command|aborted|timestep too small|could not find",
                     re.IGNORECASE | re.MULTILINE)
 
 

@@ -196,7 +196,113 @@ These seconds come from the clean-clone CI run of commit 134f9d4 (``HOME=$(mktem
 
 The divider's benches took 9,551 core seconds (159 core minutes), and the spec check of ``signoff run signoff/pll.toml`` 1,590 s on 8 cores, against 546 s before them. The margin bench alone took 87 core minutes against the 15 aimed at. The CI run would then have taken about 67 minutes, so the commit after it runs the margin chain and div_low at a 100 ps step, reads the VCO for 45 ns in margin and margin_first, and clocks div23_l at 1.0 to 1.6 times the VCO in margin_first, and ``.ci/run`` runs the two sign-off configurations side by side. On a 2-core machine the divider's benches alone would take well over an hour.
 
+Benches since commit ba33a70
+----------------------------
+
+The machine that ran the CI of commit 5204718 ran every bench about twice as slowly as the runs above, and that CI took 7,360 s. Commit ba33a70 cut the benches' cost without changing what they judge. The margin and margin_first benches run the VCO in a deck of its own and then clock the divider from its frequency in a second deck, because the VCO's netlist had stayed in the matrix of the chain's transient with its supply cut. div, vco_ramp and vco_equal cap their step at 50 ps, and cp ends a run after a set time (``minutes``). The Verification document gives each change's comparison with the runs before it.
+
+These seconds come from the clean-clone CI runs of commits 5204718 and ba33a70 on the same 8-core machine, read with the loop above (from ``header.spice`` to ``command.log`` for the two command benches), with up to 17 runs sharing the 8 cores, so each run took several times as long as it does with fewer beside it. The cp run at ss_cold and 1.08 V took 21 s with three other runs on the machine, and 65 s in the first CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 16 16
+
+   * - Bench
+     - Runs
+     - Least (s)
+     - Most (s)
+     - All runs, ba33a70 (s)
+     - All runs, 5204718 (s)
+   * - vco
+     - 9
+     - 263
+     - 536
+     - 4,329
+     - 3,712
+   * - vco_ramp
+     - 9
+     - 42
+     - 67
+     - 468
+     - 1,339
+   * - vco_equal
+     - 9
+     - 35
+     - 50
+     - 356
+     - 1,192
+   * - cp
+     - 58
+     - 40
+     - 146
+     - 5,571
+     - 4,283
+   * - cp_leak
+     - 18
+     - 11
+     - 49
+     - 491
+     - 535
+   * - div
+     - 32
+     - 63
+     - 126
+     - 2,699
+     - 4,061
+   * - div_low
+     - 18
+     - 63
+     - 142
+     - 1,817
+     - 2,500
+   * - margin
+     - 9
+     - 450
+     - 613
+     - 4,816
+     - 8,576
+   * - margin_first
+     - 9
+     - 28
+     - 43
+     - 303
+     - 1,952
+   * - div_idd
+     - 1
+     - 216
+     - 216
+     - 216
+     - 251
+   * - planted pump's cp runs
+     - 18
+     - 79
+     - 358
+     - 3,755
+     - 10,957
+   * - div23
+     - 4
+     - 128
+     - 131
+     - 521
+     - 365
+   * - div23_low
+     - 18
+     - 123
+     - 184
+     - 2,715
+     - 2,456
+   * - mirror
+     - 18
+     - 2
+     - 6
+     - 60
+     - 40
+
+The spec check of the pll run took 2,756 s against 3,624 s, and its faults check 1,146 s against 3,303 s. signoff runs a planted circuit's bench on half the cores that it is given, so in the faults check four cp runs ran at a time, and the eight cold ones each ran into the limit of 6 minutes that ba33a70 set (5 minutes since). The benches whose decks did not change took 10 to 43 % longer than in the first CI (vco 17 %, cp 30 %, div23_low 11 %), because the primitives run and the tests shared the machine with them.
+
 CI as a whole
 -------------
 
-The same CI run took 440 s. The 313 tests took 126 s (the second-simulation tests of the VCO bench run ngspice for most of that), the checks of ``signoff run signoff/pll.toml`` report 297 s between them, and the virtual environment, the netlist, the layout and ``signoff run signoff/primitives.toml`` took the rest.
+The CI run of commit ba33a70 took 3,961 s, over its 60 minutes, and its runs add up to about 484 core minutes against about 702 in the CI of commit 5204718. The 625 tests took 718 s beside the pll run, ``signoff run signoff/pll.toml`` took 3,904 s (drc 48 s, lvs 17 s, pex 96 s) and ``signoff run signoff/primitives.toml`` 491 s beside it. The commit after it gives the pll run twice the machine's cores (``-j``), so that its faults check runs eight planted runs at a time, starts the primitives run on half the cores only once that check has begun, and ends a cp run at 5 minutes. By that sum a 2-core machine of the same speed would take about four hours.
+
+The extracted netlists' supply meshes are the lever that remains. The supplies hold 2,327 of pll_div's 2,964 resistors, 10,113 of pll_cp's 11,602 and 1,787 of pll_vco's 2,378, and each block is over its line of the plan's element budget.

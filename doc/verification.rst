@@ -96,11 +96,11 @@ The div, div_low, margin, margin_first and div_idd benches run the extracted pll
 
 * **div** clocks pll_div at 1.1 GHz through a copy of the VCO's CLK buffer with P0 to P3 at the bits of N - 16, for 5 N + 10 input cycles at a 50 ps step, and writes the record ``div``. At ss_hot and N = 16 and 31, FB's edges lay within 8 ps of those of a run at a 20 ps step, which took twice as long.
 * **div_low** clocks pll_div straight from the extracted VCO at VCTRL = 0 V, started by a 50 ps kick, for 20 ns and 5 N + 8 cycles at 400 MHz, below the VCO's lowest frequency of 410 MHz, at a 100 ps step, and writes ``div_low``.
-* **margin** runs two decks in the run's folder through ``python -m bhilo.vcofirst margin``. The first, ``bench/vco_top.spice``, runs the extracted VCO at VCTRL = VDD with the vco bench's load for 45 ns at a 20 ps step and writes ``vco``, whose second half gives the VCO's frequency as the measure reads it. The second, ``bench/margin.spice``, holds no VCO, so its long transient solves only the divider. It clocks pll_div through the CLK buffer copy at 1.21 times that frequency (the parameter ``fvco``) for 1,250 cycles at a 100 ps step, while PWL sources that the control block writes from the clock period step P through N = 16 to 31, each modulus for 3 N + 6 cycles after 20 cycles of start. It writes ``vco`` (``time clk vdd``) and ``chain`` (``time clk out vdd p0 p1 p2 p3``). The post script (``python -m bhilo.divmeasure margin``) reads the modulus of each window from the P bits, requires every modulus from 16 to 31 in turn, each with at least two whole output periods after its first output edge and its last two periods of exactly N cycles, and FB toggling to the end. The runner fails the run on an ngspice log line of a failed command or analysis, because ngspice exits with 0 in batch mode, and then calls the measure (``bhilo.divmeasure``), which prints ``f_vco_mhz`` and ``div_over_vco``, the chain's input frequency over the VCO's, rounded down at six decimals so that a factor under 1.2 never prints as 1.2.
+* **margin** runs two decks in the run's folder through ``python -m bhilo.vcofirst margin``. The first, ``bench/vco_top.spice``, runs the extracted VCO at VCTRL = VDD with the vco bench's load for 45 ns at a 20 ps step and writes ``vco``, whose second half gives the VCO's frequency as the measure reads it. The second, ``bench/margin.spice``, holds no VCO, so its long transient solves only the divider. At tt, with the chain clocked at 0.7 times the same VCO frequency for 400 cycles, where it divides, the deck of commit 5204718 (the VCO in the same deck with its supply cut) and the two decks gave the same 22 FB edges to 0.1 ps, in 542 s and 306 s of one thread each. It clocks pll_div through the CLK buffer copy at 1.21 times that frequency (the parameter ``fvco``) for 1,250 cycles at a 100 ps step, while PWL sources that the control block writes from the clock period step P through N = 16 to 31, each modulus for 3 N + 6 cycles after 20 cycles of start. It writes ``vco`` (``time clk vdd``) and ``chain`` (``time clk out vdd p0 p1 p2 p3``). The post script (``python -m bhilo.divmeasure margin``) reads the modulus of each window from the P bits, requires every modulus from 16 to 31 in turn, each with at least two whole output periods after its first output edge and its last two periods of exactly N cycles, and FB toggling to the end. The runner fails the run on an ngspice log line of a failed command or analysis, because ngspice exits with 0 in batch mode, and then calls the measure (``bhilo.divmeasure``), which prints ``f_vco_mhz`` and ``div_over_vco``, the chain's input frequency over the VCO's, rounded down at six decimals so that a factor under 1.2 never prints as 1.2.
 * **margin_first** runs ``bench/vco_top.spice`` in the same way, then ``bench/margin_first.spice``, which clocks div23_l alone through the CLK buffer copy at 1.0, 1.1, 1.21, 1.3, 1.4, 1.5 and 1.6 times the VCO's frequency, 40 cycles each at a 10 ps step, by 2 for 16 cycles and then by 3. ``first_over_vco`` is the highest factor up to which every factor divided the last three periods of both moduli exactly. The third factor is 1.21 and not 1.2, because two readings of one clock's frequency differ by up to 0.05 %, and at tt a factor of 1.2 read as 1.2002 in the CI run of commit 5204718 and as 1.1996 with the VCO in a deck of its own (``signoff sim signoff/pll.toml margin_first --corner tt``).
 * **div_idd** clocks pll_div at 800 MHz at N = 20 and tt for 160 ns, with the block's supply through its own 0 V source, and prints ``idd_800_ua``, the average over whole output periods after the first, rounded up at three decimals. A current at or below zero, or a division other than by 20, gives no value.
 
-``tests/test_divmargin.py`` holds the margin, margin_first and div_idd records made from listed edges, with a hand count of the windows of N = 16 and 17, factors just under and over 1.2, a missing, misdivided or stopped modulus, first-cell misses in both orders, a VCO that does not swing, missing, foreign and garbled records, a current checked against a hand calculation, currents just over and under 400 uA and currents at or below zero. It also checks that the margin deck flips each P bit at the window starts that the measure's tests use. ``tests/test_vcofirst.py`` runs the two-deck runner with a stand-in ngspice that prints a given log: it checks both decks' contents, the frequency passed to the second, and that an error in the VCO's log, a missing or stalled VCO record and a missing ``SIGNOFF_NETLIST`` fail the run, and that the margin_first deck's factors are those that the measure reads. ``tests/test_divider.py`` checks the block's netlist: each P bit reaches only its own cell, each cell clocks the next and takes its MI from the next cell's MO, CLK reaches only the input buffer, and the last cell's MI is tied high.
+``tests/test_divmargin.py`` holds the margin, margin_first and div_idd records made from listed edges, with a hand count of the windows of N = 16 and 17, factors just under and over 1.2, a missing, misdivided or stopped modulus, first-cell misses in both orders, a VCO that does not swing, missing, foreign and garbled records, a current checked against a hand calculation, currents just over and under 400 uA and currents at or below zero. It also checks that the margin deck flips each P bit at the window starts that the measure's tests use. ``tests/test_vcofirst.py`` runs the two-deck runner with a stand-in ngspice that prints a given log: it checks both decks' contents, the frequency passed to the second, that a recovered singular-matrix warning leaves the run standing, and that an error in the VCO's log, a missing or stalled VCO record and a missing ``SIGNOFF_NETLIST`` fail the run, and that the margin_first deck's factors are those that the measure reads. ``tests/test_divider.py`` checks the block's netlist: each P bit reaches only its own cell, each cell clocks the next and takes its MI from the next cell's MO, CLK reaches only the input buffer, and the last cell's MI is tied high.
 
 Lock bench
 ----------

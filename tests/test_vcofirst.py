@@ -59,6 +59,14 @@ def test_failed_log_lines(line):
     assert vcofirst.run_failures(CLEAN_LOG + line + "\n") == [line]
 
 
+def test_recovered_warnings_do_not_fail():
+    print("gmin stepping and a singular-matrix warning that ngspice recovers from leave the run standing")
+    log = CLEAN_LOG + ("Note: Starting dynamic gmin stepping\n"
+                       "Warning: singular matrix:  check node xdut.c1_ms\n"
+                       "Note: Dynamic gmin stepping completed\n")
+    assert vcofirst.run_failures(log) == []
+
+
 def test_margin_runs_both_decks(bench, capsys):
     print("the margin runner writes both decks, passes the VCO's frequency and prints the figure")
     margin_folder(bench)

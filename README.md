@@ -24,7 +24,7 @@ signoff run signoff/pll.toml
 signoff run signoff/primitives.toml
 ```
 
-The last line of each run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails stands in `signoff/pending` with its reason, and the tile is not released while that list holds a row. `.ci/run` installs the tools that it finds missing, runs `make`, then runs `make test` while both sign-off configurations run whole beside it, and prints the open list.
+The last line of each run decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails stands in `signoff/pending` with its reason, and the tile is not released while that list holds a row. `.ci/run` installs the tools that it finds missing, runs `make`, then runs `make test` beside `signoff run signoff/pll.toml` (given twice the machine's cores, because signoff runs planted circuits on half of them), starts `signoff/primitives.toml` on half the cores once the pll run's faults check has begun, and prints the open list. Each configuration runs whole.
 
 ## Tools
 
