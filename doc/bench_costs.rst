@@ -303,6 +303,8 @@ The spec check of the pll run took 2,756 s against 3,624 s, and its faults check
 CI as a whole
 -------------
 
-The CI run of commit ba33a70 took 3,961 s, over its 60 minutes, and its runs add up to about 484 core minutes against about 702 in the CI of commit 5204718. The 625 tests took 718 s beside the pll run, ``signoff run signoff/pll.toml`` took 3,904 s (drc 48 s, lvs 17 s, pex 96 s) and ``signoff run signoff/primitives.toml`` 491 s beside it. The commit after it gives the pll run twice the machine's cores (``-j``), so that its faults check runs eight planted runs at a time, starts the primitives run on half the cores only once that check has begun, and ends a cp run at 5 minutes. By that sum a 2-core machine of the same speed would take about four hours.
+The CI run of commit ba33a70 took 3,961 s, over its 60 minutes, and its runs add up to about 484 core minutes against about 702 in the CI of commit 5204718. The 625 tests took 718 s beside the pll run, ``signoff run signoff/pll.toml`` took 3,904 s (drc 48 s, lvs 17 s, pex 96 s) and ``signoff run signoff/primitives.toml`` 491 s beside it. By that sum a 2-core machine of the same speed would take about four hours.
+
+Commit a1b615a gives the pll run twice the machine's cores (``-j``), so that its faults check runs eight planted runs at a time, and starts the primitives run on half the cores only once that check has begun. Its CI run took 3,591 s: the tests 1,011 s beside the pll run, the pll run 3,548 s (spec 2,911 s, faults 636 s, drc 24 s, lvs 7 s, pex 47 s) and the primitives run 523 s in the pll run's faults check. With two runs to a core each run took about twice as long, so its runs add up to about 830 core minutes, against the 479 that 8 cores give in that wall time. The margin runs took 1,278 to 1,440 s each and ended the spec check, because signoff starts a bench's runs in the order of the rows that read it, and the locked rows put the margin bench fourth. The clean cp runs took up to 234 s, so the next commit ends a cp run at 6 minutes, and not 5 as in a1b615a.
 
 The extracted netlists' supply meshes are the lever that remains. The supplies hold 2,327 of pll_div's 2,964 resistors, 10,113 of pll_cp's 11,602 and 1,787 of pll_vco's 2,378, and each block is over its line of the plan's element budget.

@@ -161,7 +161,7 @@ The worst point of cp_mismatch may be a second operating point of the extracted 
 Planted fault
 -------------
 
-``tests/faults/pump_pmos_half_w.patch`` is a deliberate test bug that makes the layout build draw the main UP source (XMPUP) at half its W, in 6 of its 12 fingers, while the schematic keeps it whole. Its two entries in ``signoff/pll.toml`` expect lvs and cp_mismatch to fail. LVS catches it (XMPUP at W = 60 um against 120 um). The cp_mismatch entry catches nothing yet, and stands on the open list. With the benches' 1 Tohm node shunts, the planted pump's DC sweeps find no operating point at ff_cold, fs_cold and sf_cold at both supplies, so the item ends in error rather than failure (``signoff run`` at commit 7d8920e, 1,486 s for the fault check). With 1 Gohm shunts every planted run converges and reads 45 to 55 % of mismatch (commit ba7b969), but the clean pump's runs then stopped on false points, 537.8 uA of Iup at tt and 1.32 V and a leak of 1,859 uA at ff_hot and 1.32 V, at single points of their sweeps. Node sets on the logic and bias nodes let the planted pump reach its first operating point at sf_cold with 1 Tohm shunts, but its first sweep had not finished after 3.5 minutes, and that variant was not tried on the clean pump. In the CI run of commit 5204718 seven of the planted pump's eighteen runs had not finished after signoff's default 30 minutes, and its fault check took 3,303 s, so the cp bench now ends a run at 5 minutes (``minutes`` in ``signoff/pll.toml``), twice its longest clean run. In the CI run of commit ba33a70, which ended runs at 6 minutes, the ten planted runs at tt and the hot corners read 48 to 55 % of mismatch, and the eight at the cold corners went through gmin and source stepping and ngspice's transient operating point and ran out of time, so the item still ends in error. Up to 500 Newton iterations (``.option itl1=500 itl2=500``) let the planted run at ss_cold and 1.08 V converge in 234 s when ngspice ran it with its own settings, and it read 44.7 % of mismatch. With signoff's ngspice settings the same run still found no operating point after ten minutes, so the bench keeps the default limits.
+``tests/faults/pump_pmos_half_w.patch`` is a deliberate test bug that makes the layout build draw the main UP source (XMPUP) at half its W, in 6 of its 12 fingers, while the schematic keeps it whole. Its two entries in ``signoff/pll.toml`` expect lvs and cp_mismatch to fail. LVS catches it (XMPUP at W = 60 um against 120 um). The cp_mismatch entry catches nothing yet, and stands on the open list. With the benches' 1 Tohm node shunts, the planted pump's DC sweeps find no operating point at ff_cold, fs_cold and sf_cold at both supplies, so the item ends in error rather than failure (``signoff run`` at commit 7d8920e, 1,486 s for the fault check). With 1 Gohm shunts every planted run converges and reads 45 to 55 % of mismatch (commit ba7b969), but the clean pump's runs then stopped on false points, 537.8 uA of Iup at tt and 1.32 V and a leak of 1,859 uA at ff_hot and 1.32 V, at single points of their sweeps. Node sets on the logic and bias nodes let the planted pump reach its first operating point at sf_cold with 1 Tohm shunts, but its first sweep had not finished after 3.5 minutes, and that variant was not tried on the clean pump. In the CI run of commit 5204718 seven of the planted pump's eighteen runs had not finished after signoff's default 30 minutes, and its fault check took 3,303 s, so the cp bench now ends a run at 6 minutes (``minutes`` in ``signoff/pll.toml``), half as long again as its longest clean run (234 s in the CI run of commit a1b615a, with two runs to a core). In the CI run of commit ba33a70, which also ended runs at 6 minutes, the ten planted runs at tt and the hot corners read 48 to 55 % of mismatch, and the eight at the cold corners went through gmin and source stepping and ngspice's transient operating point and ran out of time, so the item still ends in error. Up to 500 Newton iterations (``.option itl1=500 itl2=500``) let the planted run at ss_cold and 1.08 V converge in 234 s when ngspice ran it with its own settings, and it read 44.7 % of mismatch. With signoff's ngspice settings the same run still found no operating point after ten minutes, so the bench keeps the default limits.
 
 Study on the schematic
 ----------------------
